@@ -1,0 +1,74 @@
+# arnsize and AZ1 build
+
+SHELL := bash
+PYTHON ?= python3
+ARNSIZE := $(PYTHON) -m arnsize
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	--tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
+
+DESIGN := design/az1
+BUILD := build/az1
+VIEWS := build/views/az1
+PAIR := az1_input_pair
+
+.PHONY: az1 test views pair pair-gds pair-lef pair-netlist signoff pytest
+
+# main job: views from the committed sizes, then the pair's layout and abstract
+az1:
+	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml
+	$(MAKE) pair
+	cp $(BUILD)/$(PAIR).lef $(DESIGN)/$(PAIR).lef
+
+# fresh views, held to the committed ones by sign-off
+views:
+	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml --out $(VIEWS)
+
+pair: pair-gds pair-lef pair-netlist
+
+pair-gds:
+	mkdir -p $(BUILD)
+	LAYOUT_SCRIPT=$(DESIGN)/$(PAIR).tcl CELL=$(PAIR) GDS=$(BUILD)/$(PAIR).gds \
+		$(MAGIC) arnsize/tcl/magic_gds.tcl > $(BUILD)/$(PAIR).gds.log 2>&1 \
+		|| { tail -20 $(BUILD)/$(PAIR).gds.log; exit 1; }
+	grep '^magic' $(BUILD)/$(PAIR).gds.log
+	test -s $(BUILD)/$(PAIR).gds
+
+# Magic writes the abstract without a title, so one is put first to name its generator.
+pair-lef: pair-gds
+	GDS=$(BUILD)/$(PAIR).gds CELL=$(PAIR) LEF=$(BUILD)/$(PAIR).raw.lef \
+		$(MAGIC) arnsize/tcl/magic_lef.tcl > $(BUILD)/$(PAIR).lef.log 2>&1 \
+		|| { tail -20 $(BUILD)/$(PAIR).lef.log; exit 1; }
+	test -s $(BUILD)/$(PAIR).raw.lef
+	{ echo "# $(PAIR): LEF abstract written by Magic 8.3 (lef write) from the GDS of $(DESIGN)/$(PAIR).tcl, do not edit"; \
+	  cat $(BUILD)/$(PAIR).raw.lef; } > $(BUILD)/$(PAIR).lef
+	echo "lef: wrote $(BUILD)/$(PAIR).lef"
+
+pair-netlist:
+	mkdir -p $(BUILD) $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD) -N $(PAIR).spice $(DESIGN)/$(PAIR).sch > $(BUILD)/$(PAIR).spice.log 2>&1 \
+		|| { cat $(BUILD)/$(PAIR).spice.log; exit 1; }
+	grep -q '^.subckt $(PAIR) ' $(BUILD)/$(PAIR).spice
+	echo "xschem: wrote $(BUILD)/$(PAIR).spice"
+
+signoff:
+	signoff run signoff/az1.toml
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# every stage, timed
+test:
+	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
+	for stage in views pair pytest signoff; do \
+		echo "== stage $$stage"; \
+		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
+		time $(MAKE) --no-print-directory $$stage || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$' || true

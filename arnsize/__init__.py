@@ -1,0 +1,3 @@
+"""gm/ID sizing for SKY130."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+import sys
+
+from arnsize.cli import main
+
+sys.exit(main())

@@ -1,0 +1,264 @@
+Design review
+=============
+
+AZ1 and its tool were reviewed before any part of them was built, by reviewers who
+had no part in the architecture. Each reviewer hunted one kind of failure
+(ordinary operation, limits with errors and mode changes, or budgets). This
+document keeps the review's fifteen findings together with the state of each.
+A finding is closed only by a named run whose output is summarised here.
+
+The figures in the failing cases come from the review's own ngspice runs of the
+planned devices, or from reading the architecture against sign-off's documented
+behaviour. None of them comes from a run of the project's design. Every fix
+below is written into Architecture as it reads now, so the fix column gives the
+rule that the design must follow, and the state column says whether a run has
+shown it.
+
+In the first round only the budget reviewer reported (findings 1 to 5). The
+second round had two reviewers of limits, errors and mode changes and one of
+ordinary operation (findings 6 to 15). A second reviewer of ordinary operation
+and a separate feasibility study left no report, so ordinary operation was
+reviewed by one reviewer only.
+
+Points found sound
+------------------
+
+The second round found the input headroom sound at the three sign-off corners
+at vcm 0.3 and 1.0 V, and found no zero-current state, because every bias is
+mirrored from the external reference. It also found sound the recomputed ripple
+requirement of 86 dB, the 3sigma statistic of the offset row, LVS of the pair's
+well tied to the common source, the layout rule check's catch of a missing guard
+ring, and sign-off's handling of the locked files, of narrowed pending rows, of
+a failed stretch row (only a note) and of a bench's default vcm (overridden).
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - Benches in unity gain put the output at 0 V for vcm 0. It settles near
+       50 mV with the NMOS cascode and sink in triode, so offset reads +41 to
+       +71 mV and gain -12 dB. With the output held at 0.9 V, vcm 0 at ss_hot
+       still leaves the input device 0.17 V (Vdsat 0.115 V) and 65 to 71 dB
+       against 86 dB.
+     - blocking
+     - Every bench holds out at 0.9 V (the integrator's virtual ground) through
+       a DC servo on inn, with inp at vcm. Offset is read as V(inn) minus
+       V(inp). The binding rows are judged at vcm 0.3 and 1.0 V, and 0 and
+       1.3 V stay a stretch row at tt.
+     - ac bench at ss_hot, vcm 0.3 (``signoff sim``, schematic). Offset bench
+       means at vcm 0.3 and 1.0 within 1 mV of each other.
+     - open: needs the sized AZ1 schematic and its benches
+   * - 2
+     - The noise budget used 4kT(2/3)gm. The kit's nfet_01v8 gives 2.1 times
+       4kT gm of white drain noise (1.31 pA/rtHz at 10 MHz against 0.89 pA/rtHz
+       for 4kT gm, at W = 8, L = 6, 4 uA) and a 1/f corner near 45 kHz. The OTA then reads
+       56 nV/rtHz at tt and 68 to 70 nV/rtHz at ss_hot against 50.
+     - blocking
+     - The noise budget comes from the kit's .noise densities in the tables, at
+       ss_hot. The folding sinks run with a gm well below the pair's, in
+       moderate inversion with source degeneration (finding 7).
+     - .noise of the sized schematic at ss_hot, with each device's share
+       printed by ``arnsize size``, then the noise bench at three corners
+       (``signoff sim``, schematic).
+     - open: needs the tables with noise densities and the sized schematic
+   * - 3
+     - The offset budget assumed a small matching constant. The kit gives
+       pfet_01v8_lvt 10.89 mV um per device. A 38/2 pair alone gives sigma
+       1.77 mV, and five disjoint 40-sample sets give 4.8 to 6.5 mV against
+       4 mV.
+     - blocking
+     - Sized for sigma at most 1.0 mV, with an input device of about 400 um2
+       (for example W = 100, L = 4), sinks of at least 96 um2 and mirror
+       devices of at least 64 um2. The tool predicts sigma from each pair's
+       sensitivity and the kit's constants.
+     - Offset bench with 40 samples at tt on the schematic before layout
+       (``signoff sim``), next to the tool's per-device offset sum.
+     - open: needs the mismatch tables and the sized schematic
+   * - 4
+     - The CI estimate was 25 min on 8 cores, and three times that is 75 min,
+       not 45. Each ngspice start loads the combined library in 3.6 to 4.8 s,
+       so process starts dominate. Sign-off alone is about 100 runs.
+     - serious
+     - The budget is in CPU-minutes for two cores, from measured per-run
+       costs. The tables use one ngspice process per device and corner, the
+       prediction check one deck per corner and vcm, and each fault's build
+       remakes only what its patch touches. ``make test`` prints each stage's
+       time.
+     - ``make test`` on a clean clone under ``taskset -c 0,1``, with stage
+       times, within 60 minutes.
+     - open: needs every stage of ``make test`` in place
+   * - 5
+     - Every predicted figure was held to 15 percent, offset included. An exact
+       offset prediction still misses two of five 40-sample sets by 21 and
+       23 percent, and gain moves 10 to 32 percent for a 30 mV shift of the
+       folding node at ss_hot.
+     - serious
+     - The 15 percent tolerance covers gm, output resistance, UGB and white
+       noise. The offset prediction is held within 15 percent of a
+       deterministic second simulation (each pair's sensitivity from a 1 mV
+       gate source, weighted by the kit's sigma, as a root sum of squares).
+       The folding-node voltage is predicted within 15 mV.
+     - Prediction check at three corners. Deterministic offset against a
+       400-sample run outside CI, within 10 percent.
+     - open: needs the prediction check and the sized schematic
+
+The first round drew two further consequences, regulated NMOS cascodes where
+plain ones miss 88 dB and a short-cascode fault on those cascodes. Findings 7
+and 8 of the second round replaced both.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 6
+     - The unbounded DC servo settles at a false operating point, with V(inn)
+       at -100 to -600 V in 26 of 40 offset samples at vcm 0.3. Fault copies
+       were "caught" by such runs.
+     - blocking
+     - The servo is bounded to vcm plus and minus 0.3 V by a tanh-limited
+       source in the bench. The deck sets
+       ``.nodeset v(inn)={vcm} v(out)=0.9``. Every bench prints its residuals
+       and voids the run when abs(V(inn) - V(inp)) exceeds 20 mV or
+       abs(V(out) - 0.9) exceeds 1 mV.
+     - Every bench at three corners and both vcm, and 40 offset samples, give
+       the same figures with and without the nodeset. A case that forces the
+       servo to its bound is void.
+     - open: needs the generated testbenches
+   * - 7
+     - Sinks at gm/ID near 5 need 0.34, 0.45 and 0.27 V of saturation voltage
+       (tt, ss_hot, ff_cold). An 8/8 mirror leaves its diode side 0.54 V at
+       ss_hot. A booster with its gate on the folding node pins it at 0.55 to
+       0.63 V. At vcm 0.3 and the hot crossings (ff or fs, 1.62 V, 125 C) the
+       pair's source-gate voltage is 0.19 to 0.25 V, which leaves 0.03 to
+       0.10 V and puts the pair in triode (UGB near 1.6 MHz at fs).
+     - blocking
+     - Folding node at most about 0.33 V at fs, 1.62 V, 125 C. Sinks in
+       moderate inversion with source degeneration, and no booster with its
+       gate on the folding node. The mirror is sized so that vdd minus its source-gate
+       voltage covers the folding node plus the cascode's saturation voltage
+       at ss_hot. The tool prints the headroom of every device at every corner
+       and crossing, and stops before layout below 50 mV.
+     - Headroom table of ``arnsize size``, and the op bench at ss_hot and at
+       both hot crossings, vcm 0.3 (schematic, crossings outside CI).
+     - open: needs the tables, the headroom table and the sized schematic
+   * - 8
+     - With boosted NMOS cascodes, the short-cascode patch on them catches
+       nothing. The patched output resistance was 357 to 1140 MOhm and the
+       NMOS side 8 to 19 GOhm, because the PMOS cascode mirror sets it.
+     - blocking
+     - The patch shortens the cascode that sets the output resistance in the
+       chosen topology (the PMOS output cascode at 0.15 um gave 145 MOhm at tt
+       and 111 MOhm at ff_cold in the review's runs). The fault must give a
+       valid run (residuals in range) below 150 MOhm at a named corner while the clean design
+       passes.
+     - ac bench on the patched copy at three corners, then sign-off's faults
+       check (``signoff run signoff/az1.toml --only faults``).
+     - open: needs the chosen topology and the short-cascode patch
+   * - 9
+     - A reference current 20 percent high gives 12.0 to 13.2 uA of supply
+       current against 12 uA.
+     - serious
+     - The budget is at most 9.8 uA at tt with the reference included. The
+       claim that the limit holds because the reference is fixed is removed.
+       UGB and noise are shown with the reference 20 percent low.
+     - op bench at ss and ff, 27 C, 1.8 V, reference times 1.2, at most
+       12 uA (passives against transistors crossing).
+     - open: needs the sized schematic and the crossing runs
+   * - 10
+     - The stretch rows phase margin and 1/f corner had no vcm, so a deck
+       without a default vcm dies with "Undefined parameter [vcm]" and the rows
+       read only "not measured". At vcm 1.3 the failed UGB measure voids the
+       run, so the DC gain at the range edge is never printed.
+     - serious
+     - Both rows carry ``at = {vcm = [0.3, 1.0]}`` in the locked limits. Every
+       deck carries ``.param vcm=0.65``, which sign-off's value overrides. UGB
+       and phase margin are derived only from a measure that succeeded, and
+       are listed in may_fail.
+     - ``signoff sim`` of ac and noise on the schematic prints phase margin
+       and 1/f corner at three corners, and the DC gain at vcm 0.0 and 1.3.
+     - open: needs the generated ac and noise benches
+   * - 11
+     - The datasheet could not be a rebuilt view, because sign-off's
+       values.csv does not exist before the run and each run empties
+       sign-off's folder.
+     - blocking
+     - ``arnsize datasheet`` writes the datasheet under build/ after sign-off,
+       and it is not a rebuilt view. The copy committed at a release names its
+       run.
+     - ``make test`` on a clone with no build/. The datasheet step fails on a
+       missing or garbled values.csv.
+     - open: needs ``arnsize datasheet`` and its tests
+   * - 12
+     - The bench table still called the offset bench an operating point in
+       unity gain.
+     - serious
+     - The offset bench is an operating point with mismatch, with the output
+       held at 0.9 V by the servo on inn (Architecture, section Sign-off).
+     - The generated offset deck contains the servo. 40-sample means at vcm
+       0.3 and 1.0 lie within 1 mV of each other.
+     - open: needs the generated offset bench
+   * - 13
+     - Tables swept at one width do not predict gds at another finger width.
+       At L = 4 um, gds/ID is 0.084 at W = 1 um against 0.067 at W = 10 um for
+       the lvt pfet, and 0.018 against 0.007 for pfet_01v8. The output
+       resistance prediction is then 16 to 21 percent off.
+     - serious
+     - Tables are swept at the finger width that the layout uses. The sizes
+       record the number of fingers and the finger width, and the lookup
+       refuses a finger width that no table holds.
+     - Lookup of a 100/4 lvt device of 10 fingers against an ngspice operating
+       point, within 5 percent on gds. Output resistance prediction within
+       15 percent at three corners (prediction check).
+     - open: needs ``arnsize tables`` and the lookup
+   * - 14
+     - Pre-layout margins were smaller than the 15 percent prediction
+       tolerance. A predicted 88 dB can simulate 85.2 dB (ripple 110 nV), and
+       2.4 MHz can simulate 2.09 MHz.
+     - serious
+     - Layout is gated on the simulated schematic at every corner and both vcm
+       (at least 88 dB, 2.4 MHz, and the noise, offset and headroom rows of
+       Architecture, section Starting budget). Predictions aim above the gate.
+     - A case predicted at 88.0 dB and simulated at 85.5 dB stops before
+       layout (test of ``arnsize size``).
+     - open: needs the gate in ``arnsize size`` and its test case
+   * - 15
+     - At cold corners with the low supply the pair's source-gate voltage is
+       0.70 V at ss, -40 C and 0.75 V at sf, -40 C (in the review's runs the lvt
+       pfet was slower in sf than in ss). The input range then ends near 0.77 and 0.72 V at
+       1.62 V, not near 0.85 V, and vcm 1.0 V cannot work there.
+     - serious
+     - Architecture, section Common-mode range, gives the measured figures.
+       The miss at these crossings goes on signoff/pending as a row with its
+       measured figure, and follows the rule for rows out of reach.
+     - vcm sweep at the slow and cold crossing and the cold mixed crossing
+       until the gain falls below 75 dB. The range top is recorded in the
+       pending row.
+     - open: needs the sized schematic and the crossing runs
+
+How a finding is closed
+-----------------------
+
+When you make the run that a finding names, summarise its output in this
+document and change the finding's state to "closed by RUN", with the run's name
+and its figure. Make that change in the same commit as the summary. A run that
+misses keeps the finding open, and its figure is written into the state. A
+finding is never closed by argument alone.
