@@ -1,7 +1,10 @@
 # Magic layout script to GDS
 
 # run the layout script, then check and write the cell
-source $env(LAYOUT_SCRIPT)
+if {[catch {source $env(LAYOUT_SCRIPT)} message]} {
+    puts "magic: layout script $env(LAYOUT_SCRIPT) failed: $message"
+    exit 1
+}
 load $env(CELL)
 select top cell
 drc on

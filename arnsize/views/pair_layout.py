@@ -164,13 +164,12 @@ class PairLayout:
 
     def emit_fingers(self):
         pair = self.pair
-        device = pair.model.replace("sky130_fd_pr__", "sky130_fd_pr__")
         params = (f"w {_um(pair.finger_width_um)} l {_um(pair.length_um)} nf 1 m 1 guard 0 "
                   "topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100")
         self.emit("# place every finger, dummies at the row ends, the upper row flipped")
         for finger in self.fingers():
             self.emit(f"{self.box(finger.x, finger.y, finger.x, finger.y)}; "
-                      f"magic::gencell sky130::{device} {finger.name} {params}")
+                      f"magic::gencell sky130::{pair.model} {finger.name} {params}")
             if finger.row == 1:
                 self.emit(f"select cell {finger.name}; upsidedown")
         self.emit("select clear")
@@ -311,9 +310,3 @@ class PairLayout:
             self.emit(f"port {name} use {'ground' if name == 'vss' else 'signal'}")
             self.emit(f"port {name} class {'inout' if name in ('tail', 'vss') else 'input' if name.startswith('in') else 'output'}")
 
-
-def write(sizes, path):
-    layout = PairLayout(sizes.pair)
-    text = layout.script(sizes.path.name if hasattr(sizes.path, "name") else str(sizes.path))
-    path.write_text(text)
-    return path
