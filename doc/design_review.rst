@@ -96,7 +96,11 @@ First round
        time.
      - ``make test`` on a clean clone under ``taskset -c 0,1``, with stage
        times, within 60 minutes.
-     - open: needs every stage of ``make test`` in place
+     - open: ``make test`` prints each stage's time. In the first CI run
+       (``.ci/run`` on a clean clone under ``taskset -c 0,1``, 2026-12-22) the
+       stages in place took 9 s (install), 0.1 s (views), 1.7 s (pair layout),
+       4.6 s (tests) and 6.5 s (sign-off), 22 s in all. The table, sizing and
+       bench stages are not in place yet.
    * - 5
      - Every predicted figure was held to 15 percent, offset included. An exact
        offset prediction still misses two of five 40-sample sets by 21 and
@@ -215,7 +219,10 @@ Second round
        held at 0.9 V by the servo on inn (Architecture, section Sign-off).
      - The generated offset deck contains the servo. 40-sample means at vcm
        0.3 and 1.0 lie within 1 mV of each other.
-     - open: needs the generated offset bench
+     - open: needs the generated offset bench. Note that the locked
+       specification still describes the offset row as "input offset in unity
+       gain". The project cannot edit the locked file, so the wording stands
+       until the specification is changed.
    * - 13
      - Tables swept at one width do not predict gds at another finger width.
        At L = 4 um, gds/ID is 0.084 at W = 1 um against 0.067 at W = 10 um for
@@ -228,7 +235,9 @@ Second round
      - Lookup of a 100/4 lvt device of 10 fingers against an ngspice operating
        point, within 5 percent on gds. Output resistance prediction within
        15 percent at three corners (prediction check).
-     - open: needs ``arnsize tables`` and the lookup
+     - open: the sizes file records the number of fingers and the finger
+       width, and the pair's layout script and schematic are drawn from them.
+       The lookup and its test need ``arnsize tables``.
    * - 14
      - Pre-layout margins were smaller than the 15 percent prediction
        tolerance. A predicted 88 dB can simulate 85.2 dB (ripple 110 nV), and
@@ -253,6 +262,18 @@ Second round
        until the gain falls below 75 dB. The range top is recorded in the
        pending row.
      - open: needs the sized schematic and the crossing runs
+
+Runs made so far
+----------------
+
+``signoff run signoff/az1.toml`` in ``make test`` (the CI run named under
+finding 4) judged the input pair alone. Its DRC found no violation in the kit's
+KLayout deck or in Magic's rules, LVS matched 3 devices and 6 ports with the
+pair's n-well tied to its common source through the guard ring, the LEF
+abstract held, and the planted fault missing_guard_ring was caught by the
+layout rule check ("guard ring is missing"). The pair measured 2448 um2 of
+layout. These runs bear on two of the points found sound, and close none of the
+fifteen findings.
 
 How a finding is closed
 -----------------------
