@@ -15,15 +15,21 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 DESIGN := design/az1
 BUILD := build/az1
 VIEWS := build/views/az1
+TABLES := build/tables
+TARGET := targets/az1.yaml
 PAIR := az1_input_pair
 
-.PHONY: az1 test views pair pair-gds pair-lef pair-netlist signoff pytest
+.PHONY: az1 test tables views pair pair-gds pair-lef pair-netlist signoff pytest
 
-# main job: views from the committed sizes, then the pair's layout and abstract
-az1:
+# main job: tables for the target, views from the committed sizes, then the pair's layout and abstract
+az1: tables
 	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml
 	$(MAKE) pair
 	cp $(BUILD)/$(PAIR).lef $(DESIGN)/$(PAIR).lef
+
+# gm/ID tables at every corner of the limits, at the target's finger widths
+tables:
+	$(ARNSIZE) tables $(TARGET) --out $(TABLES)
 
 # fresh views, held to the committed ones by sign-off
 views:
@@ -65,7 +71,7 @@ pytest:
 # every stage, timed
 test:
 	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
-	for stage in views pair pytest signoff; do \
+	for stage in views tables pair pytest signoff; do \
 		echo "== stage $$stage"; \
 		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
 		time $(MAKE) --no-print-directory $$stage || exit 1; \

@@ -4,7 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
+from arnsize import kit
 from arnsize import sizes as sizes_module
+from arnsize import target as target_module
+from arnsize.tables import TableError
 
 
 def cmd_views(args):
@@ -24,6 +27,72 @@ def cmd_layout_check(args):
     return layout_check.main(args)
 
 
+def cmd_tables(args):
+    from arnsize.tables import sweep
+
+    widths = _finger_widths(args.source)
+    corners = kit.corners(args.limits or _limits_of(args.source))
+    corners += [kit.crossing(text) for text in args.crossing]
+    lengths = sweep.LENGTHS_UM
+    if args.lengths:
+        lengths = tuple(float(text) for text in args.lengths.split(","))
+        if min(lengths) < sizes_module.MIN_LENGTH_UM:
+            raise kit.KitError(f"length {min(lengths):g} um is below {sizes_module.MIN_LENGTH_UM} um")
+    jobs = [sweep.Job(model, corner, width, lengths)
+            for corner in corners for model in sorted(widths) for width in widths[model]]
+    sweep.run_jobs(jobs, Path(args.out), args.jobs)
+    return 0
+
+
+def cmd_lookup(args):
+    from arnsize.tables import lookup
+
+    kit.check_kit(args.kit)
+    corner = _corner_named(args.limits, args.corner)
+    table = lookup.open_table(args.tables, corner, args.model, args.finger_width, args.kit)
+    point = table.point(args.length, args.vds, args.vsb, vgs=args.vgs, density=args.density,
+                        gm_id=args.gm_id, fingers=args.fingers)
+    print(f"lookup: {kit.short_name(table.model)} at {corner.name}, {args.fingers} fingers of "
+          f"{table.finger_width_um:g}/{args.length:g} um, from {table.path}")
+    for name, value in point.figures().items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _corner_named(limits, name):
+    for corner in kit.corners(limits):
+        if corner.name == name:
+            return corner
+    try:
+        return kit.crossing(name.replace("_", ":", 1).removesuffix("c").replace(":m", ":-"))
+    except kit.KitError:
+        raise kit.KitError(f"corner {name!r} is neither in {limits} nor a crossing such as sf_m40c") from None
+
+
+def _limits_of(source):
+    from arnsize import target as target_module
+
+    try:
+        return target_module.load(source).limits
+    except target_module.TargetError:
+        raise kit.KitError(f"{source}: name the limits file with --limits, since a sizes file names none") from None
+
+
+def _finger_widths(source):
+    """Finger widths for each model, from a target or a sizes file."""
+    import yaml
+    from arnsize import target as target_module
+
+    try:
+        data = yaml.safe_load(Path(source).read_text())
+    except (OSError, yaml.YAMLError):
+        data = None
+    if isinstance(data, dict) and "devices" in data:
+        sizes = sizes_module.load(source)
+        return {sizes.pair.model: [sizes.pair.finger_width_um]}
+    return target_module.load(source).finger_widths()
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="arnsize", description="gm/ID sizing for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,6 +101,33 @@ def build_parser():
     views.add_argument("sizes", help="sizes file, such as design/az1/az1.sizes.yaml")
     views.add_argument("--out", help="folder for the views (default: beside the sizes file)")
     views.set_defaults(run=cmd_views)
+
+    tables = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables")
+    tables.add_argument("source", help="target or sizes file that gives the finger widths")
+    tables.add_argument("--out", default="build/tables", help="folder of the tables (default: build/tables)")
+    tables.add_argument("--limits", help="limits file whose corners are swept (default: the target's)")
+    tables.add_argument("--crossing", action="append", default=[], metavar="PROCESS:TEMP",
+                        help="a further corner, such as sf:-40 (may be repeated)")
+    tables.add_argument("--lengths", help="comma-separated lengths in um (default: 0.35 to 12)")
+    tables.add_argument("--jobs", type=int, help="sweeps at a time (default: the cores this process may use)")
+    tables.set_defaults(run=cmd_tables)
+
+    look = commands.add_parser("lookup", help="look up one operating point in a table")
+    look.add_argument("--tables", default="build/tables", help="folder of the tables (default: build/tables)")
+    look.add_argument("--limits", default="signoff/az1.limits.toml", help="limits file that names the corners")
+    look.add_argument("--kit", default="sky130A", help="process kit (default: sky130A)")
+    look.add_argument("--corner", required=True, help="corner name, such as tt or sf_m40c")
+    look.add_argument("--model", required=True, help="nfet_01v8, pfet_01v8 or pfet_01v8_lvt")
+    look.add_argument("--finger-width", type=float, required=True, help="finger width in um")
+    look.add_argument("--fingers", type=int, default=1, help="number of fingers (default: 1)")
+    look.add_argument("--length", type=float, required=True, help="channel length in um")
+    look.add_argument("--vds", type=float, required=True, help="drain-source voltage magnitude")
+    look.add_argument("--vsb", type=float, default=0.0, help="source-bulk reverse bias magnitude")
+    level = look.add_mutually_exclusive_group(required=True)
+    level.add_argument("--gm-id", type=float, help="inversion level as gm/ID in 1/V")
+    level.add_argument("--density", type=float, help="inversion level as ID/W in A/um")
+    level.add_argument("--vgs", type=float, help="gate-source voltage magnitude")
+    look.set_defaults(run=cmd_lookup)
 
     check = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
     check.add_argument("gds", help="GDS file of the cell")
@@ -44,6 +140,6 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         return args.run(args)
-    except sizes_module.SizesError as error:
+    except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError) as error:
         print(f"arnsize: {error}", file=sys.stderr)
         return 2

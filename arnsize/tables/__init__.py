@@ -1,0 +1,7 @@
+"""gm/ID tables"""
+
+FORMAT = 1
+
+
+class TableError(Exception):
+    pass
