@@ -70,7 +70,11 @@ First round
      - .noise of the sized schematic at ss_hot, with each device's share
        printed by ``arnsize size``, then the noise bench at three corners
        (``signoff sim``, schematic).
-     - open: needs the tables with noise densities and the sized schematic
+     - open: the tables now hold the kit's .noise densities (``arnsize
+       tables``). In the test run of doc/tables.rst, nfet_01v8 2 fingers of
+       4/6 um at 4 uA read 1.322 pA/rtHz of white drain noise and gamma 2.20
+       against a single-device .noise run (0.0 percent apart). The sized
+       schematic and its noise shares are still needed.
    * - 3
      - The offset budget assumed a small matching constant. The kit gives
        pfet_01v8_lvt 10.89 mV um per device. A 38/2 pair alone gives sigma
@@ -83,7 +87,14 @@ First round
        sensitivity and the kit's constants.
      - Offset bench with 40 samples at tt on the schematic before layout
        (``signoff sim``), next to the tool's per-device offset sum.
-     - open: needs the mismatch tables and the sized schematic
+     - open: each table's header gives sigma(VTH) of one finger from the
+       kit's matching constants (0.5445 mV for 10 fingers of 10/4 lvt), within
+       -5.8 and +2.5 percent of a 200-sample fixed-seed run. A run of
+       2026-12-22 showed that the netlist that xschem writes for LVS gives the
+       pair as W = 10 nf = 1 m = 10 without mult, and then all ten fingers
+       share one mismatch draw (sigma 1.81 mV against 0.56 mV with
+       mult = 10, 100 samples). The offset bench and the sizing must give each
+       finger its own draw. The sized schematic is still needed.
    * - 4
      - The CI estimate was 25 min on 8 cores, and three times that is 75 min,
        not 45. Each ngspice start loads the combined library in 3.6 to 4.8 s,
@@ -99,8 +110,11 @@ First round
      - open: ``make test`` prints each stage's time. In the first CI run
        (``.ci/run`` on a clean clone under ``taskset -c 0,1``, 2026-12-22) the
        stages in place took 9 s (install), 0.1 s (views), 1.7 s (pair layout),
-       4.6 s (tests) and 6.5 s (sign-off), 22 s in all. The table, sizing and
-       bench stages are not in place yet.
+       4.6 s (tests) and 6.5 s (sign-off), 22 s in all. The table stage
+       (``arnsize tables --jobs 2`` pinned to two cores, 2026-12-22) took
+       355 s of ngspice CPU and 200 s of wall time for three corners, against
+       the estimate of 3 CPU-minutes. The sizing and bench stages are not in
+       place yet.
    * - 5
      - Every predicted figure was held to 15 percent, offset included. An exact
        offset prediction still misses two of five 40-sample sets by 21 and
@@ -235,9 +249,11 @@ Second round
      - Lookup of a 100/4 lvt device of 10 fingers against an ngspice operating
        point, within 5 percent on gds. Output resistance prediction within
        15 percent at three corners (prediction check).
-     - open: the sizes file records the number of fingers and the finger
-       width, and the pair's layout script and schematic are drawn from them.
-       The lookup and its test need ``arnsize tables``.
+     - open: tables are swept at the target's finger widths, and the lookup
+       refuses a width that no table holds. The lookup of a 100/4 lvt device of
+       10 fingers gave gds within 0.0 percent of an ngspice operating point
+       (doc/tables.rst). The output resistance prediction of the sized AZ1 is
+       still needed.
    * - 14
      - Pre-layout margins were smaller than the 15 percent prediction
        tolerance. A predicted 88 dB can simulate 85.2 dB (ripple 110 nV), and

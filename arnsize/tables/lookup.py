@@ -134,6 +134,19 @@ class Table:
         span = grid[upper] - grid[lower]
         return lower, upper, (value - grid[lower]) / span
 
+    def _bulk_weights(self, bulks, vsb):
+        """Quadratic weights over the three bulk rows nearest vsb, since the body effect is curved."""
+        lower, upper, weight = self._brackets(bulks, vsb, "vsb")
+        if bulks.size < 3:
+            return ((lower, 1 - weight), (upper, weight))
+        start = int(np.clip(lower if weight >= 0.5 or lower == 0 else lower - 1, 0, bulks.size - 3))
+        rows = range(start, start + 3)
+        weights = []
+        for row in rows:
+            others = [bulks[other] for other in rows if other != row]
+            weights.append((row, float(np.prod([(vsb - other) / (bulks[row] - other) for other in others]))))
+        return weights
+
     def _length_brackets(self, length):
         if length < MIN_LENGTH_UM - 1e-12:
             raise TableError(f"length {length:g} um is below the {MIN_LENGTH_UM} um that every channel must have")
@@ -157,10 +170,9 @@ class Table:
         if vgs_array.min() < self.vgs[0] - 1e-12 or vgs_array.max() > self.vgs[-1] + 1e-12:
             raise TableError(f"{self.path.name}: vgs outside the table's {self.vgs[0]:g} to {self.vgs[-1]:g} V")
         length_low, length_high, length_weight = self._length_brackets(length)
-        bulk_low, bulk_high, bulk_weight = self._brackets(bulks, vsb, "vsb")
         result = 0.0
         for index_length, weight_length in ((length_low, 1 - length_weight), (length_high, length_weight)):
-            for index_bulk, weight_bulk in ((bulk_low, 1 - bulk_weight), (bulk_high, bulk_weight)):
+            for index_bulk, weight_bulk in self._bulk_weights(bulks, vsb):
                 weight = weight_length * weight_bulk
                 if weight == 0:
                     continue

@@ -1,0 +1,8 @@
+# Target case: a finger 5 nm narrower than the kit's 0.42 um
+circuit: az1
+kit: sky130A
+limits: signoff/az1.limits.toml
+roles:
+  sink:
+    model: nfet_01v8
+    finger_width_um: 0.415

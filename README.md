@@ -2,20 +2,24 @@
 
 arnsize is a gm/ID sizing tool for the SKY130 process. You give it a sizes or target file, and it writes the views that sign-off needs: layout scripts for Magic, xschem schematics and, in later releases, testbenches and a Verilog-A model. It is proved on AZ1, the PMOS-input folded-cascode OTA of an auto-zero stabilized voltage buffer ("An Auto-Zero Stabilized Voltage Buffer with a Quiet Chopping Scheme and Constant Input Current", ISSCC 2019, paper 18.3).
 
-Today the tool draws the input pair of AZ1 from design/az1/az1.sizes.yaml. The pair is a common-centroid array of pfet_01v8_lvt fingers (ABBA in each row, rows mirrored) with a dummy at each end of every row, in one n-well tied to the common source, inside a closed n-tap guard ring and a p-tap ring tied to vss.
+Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices at every corner of the specification, and draws the input pair of AZ1 from design/az1/az1.sizes.yaml. The pair is a common-centroid array of pfet_01v8_lvt fingers (ABBA in each row, rows mirrored) with a dummy at each end of every row, in one n-well tied to the common source, inside a closed n-tap guard ring and a p-tap ring tied to vss.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make az1` | runs the main job on the committed sizes: writes the views into design/az1/, then builds the pair's GDS, LVS netlist and LEF under build/az1/ |
-| `make test` | rebuilds every view under build/, runs the tests, then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
+| `make az1` | runs the main job on the committed target and sizes: builds the gm/ID tables of targets/az1.yaml under build/tables/, writes the views into design/az1/, then builds the pair's GDS, LVS netlist and LEF under build/az1/ |
+| `make test` | rebuilds every view and the tables under build/, runs the tests, then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
 
 `.ci/run` installs the packages that these commands use and calls `make test`.
 
 ## Tools
 
-The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), Magic 8.3, xschem 3.4, Netgen, ngspice 45 and KLayout's Python module, and the sign-off command `signoff`. The project does not carry its own sign-off: `signoff` judges DRC, LVS, extraction, the LEF abstract, the specification rows, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet.
+The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Magic 8.3, xschem 3.4, Netgen, ngspice 45 and KLayout's Python module, and the sign-off command `signoff`. The project does not carry its own sign-off: `signoff` judges DRC, LVS, extraction, the LEF abstract, the specification rows, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet.
+
+## gm/ID tables
+
+`arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the capacitances, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. doc/tables.rst is the user guide.
 
 ## The input pair
 
