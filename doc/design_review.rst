@@ -71,7 +71,7 @@ First round
        printed by ``arnsize size``, then the noise bench at three corners
        (``signoff sim``, schematic).
      - open: the tables now hold the kit's .noise densities (``arnsize
-       tables``). In the test run of doc/tables.rst, nfet_01v8 2 fingers of
+       tables``). In the test run given in gm/ID tables (section Checks against ngspice), nfet_01v8 2 fingers of
        4/6 um at 4 uA read 1.322 pA/rtHz of white drain noise and gamma 2.20
        against a single-device .noise run (0.0 percent apart). The sized
        schematic and its noise shares are still needed.
@@ -252,7 +252,7 @@ Second round
      - open: tables are swept at the target's finger widths, and the lookup
        refuses a width that no table holds. The lookup of a 100/4 lvt device of
        10 fingers gave gds within 0.0 percent of an ngspice operating point
-       (doc/tables.rst). The output resistance prediction of the sized AZ1 is
+       (gm/ID tables, section Checks against ngspice). The output resistance prediction of the sized AZ1 is
        still needed.
    * - 14
      - Pre-layout margins were smaller than the 15 percent prediction

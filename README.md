@@ -19,7 +19,7 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Mag
 
 ## gm/ID tables
 
-`arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the capacitances, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. doc/tables.rst is the user guide.
+`arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the capacitances, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. The user guide's page gm/ID tables describes the sweep, the contents, the usable range and the lookup.
 
 ## The input pair
 
