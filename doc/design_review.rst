@@ -113,8 +113,11 @@ First round
        4.6 s (tests) and 6.5 s (sign-off), 22 s in all. The table stage
        (``arnsize tables --jobs 2`` pinned to two cores, 2026-12-22) took
        355 s of ngspice CPU and 200 s of wall time for three corners, against
-       the estimate of 3 CPU-minutes. The sizing and bench stages are not in
-       place yet.
+       the estimate of 3 CPU-minutes. In the CI run of the same day
+       (``.ci/run``, clean clone, ``taskset -c 0,1``) the stages took 9 s
+       (install), 0.2 s (views), 238 s (tables, 426 s of ngspice CPU), 1.7 s
+       (pair layout), 29 s (tests) and 7.4 s (sign-off), under 5 minutes in
+       all. The sizing and bench stages are not in place yet.
    * - 5
      - Every predicted figure was held to 15 percent, offset included. An exact
        offset prediction still misses two of five 40-sample sets by 21 and

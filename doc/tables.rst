@@ -39,7 +39,11 @@ passives do not enter a table.
 
 A crossing is added on the command line as ``PROCESS:TEMP``, for example
 ``--crossing sf:-40 --crossing fs:125``, and lands in a folder named after it
-(``sf_m40c``, ``fs_125c``).
+(``sf_m40c``, ``fs_125c``). A run of
+``arnsize tables targets/az1.yaml --crossing sf:-40`` (2026-12-22) gave the
+input device of AZ1 (10 fingers of 10/4 um pfet_01v8_lvt at 3.25 uA and 0.3 V
+of drain voltage) a source-gate voltage of 0.756 V at sf and -40 C, against
+0.403 V at ss_hot, as ``arnsize lookup`` read it.
 
 The sweep
 ---------
@@ -211,6 +215,9 @@ The tools stop with a message and a non-zero exit on a missing or garbled
 table, a table whose header names another corner than the one asked for, a
 length below 0.35 um, a finger width that no table holds, a point outside the
 usable range or the table's voltages, and a kit that is not on this machine.
+Note that the noise grid starts at 0.05 V of drain voltage, so a full
+operating point (which includes the noise) is refused below it, although the
+dc arrays reach down to 25 mV.
 
 Cost
 ----
@@ -219,7 +226,10 @@ A table costs one ngspice start (about 4 s to load the library), a dc sweep of
 880 fingers over 400 points, and 33 noise runs. In a run of
 ``arnsize tables targets/az1.yaml --jobs 2`` pinned to two cores
 (``taskset -c 6,7``, 2026-12-22) the three corners took 127, 116 and 111 s of
-ngspice CPU, 200 s of wall time for all nine tables. The same command with
+ngspice CPU, 200 s of wall time for all nine tables. In the CI run of
+``.ci/run`` on a clean clone pinned to two cores (2026-12-22) the table stage
+took 138, 142 and 146 s of ngspice CPU for tt, ss_hot and ff_cold, and 238 s of
+wall time. The same command with
 ``--lengths`` gave the smaller rows of the table below. The cost grows about
 in proportion to the number of lengths, by roughly 25 to 30 s of CPU for each
 added length over the three corners, on top of the nine library loads.

@@ -303,13 +303,20 @@ def workers():
         return max(1, os.cpu_count() or 1)
 
 
-def run_jobs(jobs, out, jobs_at_once=None, progress=print):
+def say(line):
+    # flush each line, since CI writes the output to a file
+    print(line, flush=True)
+
+
+def run_jobs(jobs, out, jobs_at_once=None, progress=say):
     """Run every job in a pool of processes; return the CPU seconds of each corner."""
     from concurrent.futures import ProcessPoolExecutor, as_completed
 
     count = len(jobs)
     at_once = max(1, min(jobs_at_once or workers(), count))
     progress(f"tables: {count} sweeps, {at_once} at a time, into {out}")
+    for job in jobs:
+        progress(f"tables: queued {job.label}")
     per_corner = {}
     failures = []
     with ProcessPoolExecutor(max_workers=at_once) as pool:
