@@ -2,9 +2,10 @@
 
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from arnsize.files import read_mapping
 
 KITS = ("sky130A",)
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -73,13 +74,7 @@ def crossing(text):
 
 def corners(limits_path):
     """The corners of a limits file, as process and temperature."""
-    path = Path(limits_path)
-    if not path.is_file():
-        raise KitError(f"{path}: no such limits file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: not valid TOML ({error})") from None
+    path, data = read_mapping(limits_path, "limits file", KitError)
     found = []
     for entry in data.get("corner", []):
         name, process, temp = entry.get("name"), entry.get("process"), entry.get("temp")

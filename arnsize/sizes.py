@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
+from arnsize.files import read_mapping
 
 KITS = ("sky130A",)
 PAIR_MODELS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
@@ -78,15 +78,7 @@ def _pair(entry, where):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise SizesError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise SizesError(f"{path}: not a mapping of sizes")
+    path, data = read_mapping(path, "sizes file", SizesError)
 
     kit = data.get("kit")
     if kit not in KITS:

@@ -3,9 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from arnsize import kit as kit_module
+from arnsize.files import read_mapping
 from arnsize.sizes import GRID_UM
 
 
@@ -54,15 +53,7 @@ def _role(name, entry, where):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TargetError(f"{path}: no such target file")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise TargetError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise TargetError(f"{path}: not a mapping")
+    path, data = read_mapping(path, "target file", TargetError)
 
     try:
         kit = kit_module.check_kit(data.get("kit"))
