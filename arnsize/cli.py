@@ -7,6 +7,7 @@ from pathlib import Path
 from arnsize import kit
 from arnsize import sizes as sizes_module
 from arnsize import target as target_module
+from arnsize.files import read_mapping
 from arnsize.tables import TableError
 
 
@@ -33,15 +34,24 @@ def cmd_tables(args):
     widths = _finger_widths(args.source)
     corners = kit.corners(args.limits or _limits_of(args.source))
     corners += [kit.crossing(text) for text in args.crossing]
-    lengths = sweep.LENGTHS_UM
-    if args.lengths:
-        lengths = tuple(float(text) for text in args.lengths.split(","))
-        if min(lengths) < sizes_module.MIN_LENGTH_UM:
-            raise kit.KitError(f"length {min(lengths):g} um is below {sizes_module.MIN_LENGTH_UM} um")
+    lengths = sweep.LENGTHS_UM if args.lengths is None else _lengths(args.lengths)
     jobs = [sweep.Job(model, corner, width, lengths)
             for corner in corners for model in sorted(widths) for width in widths[model]]
     sweep.run_jobs(jobs, Path(args.out), args.jobs)
     return 0
+
+
+def _lengths(text):
+    """Swept lengths from a comma-separated list, ascending, since the lookup searches them in order."""
+    try:
+        lengths = sorted(float(part) for part in text.split(","))
+    except ValueError:
+        raise kit.KitError(f"--lengths {text!r} is not a comma-separated list of numbers") from None
+    if len(set(lengths)) != len(lengths) or len(lengths) < 2:
+        raise kit.KitError(f"--lengths {text!r} must hold at least two different lengths")
+    if lengths[0] < sizes_module.MIN_LENGTH_UM:
+        raise kit.KitError(f"length {lengths[0]:g} um is below {sizes_module.MIN_LENGTH_UM} um")
+    return tuple(lengths)
 
 
 def cmd_lookup(args):
@@ -70,8 +80,6 @@ def _corner_named(limits, name):
 
 
 def _limits_of(source):
-    from arnsize import target as target_module
-
     try:
         return target_module.load(source).limits
     except target_module.TargetError:
@@ -80,12 +88,9 @@ def _limits_of(source):
 
 def _finger_widths(source):
     """Finger widths for each model, from a target or a sizes file."""
-    import yaml
-    from arnsize import target as target_module
-
     try:
-        data = yaml.safe_load(Path(source).read_text())
-    except (OSError, yaml.YAMLError):
+        _, data = read_mapping(source, "target or sizes file", target_module.TargetError)
+    except target_module.TargetError:
         data = None
     if isinstance(data, dict) and "devices" in data:
         sizes = sizes_module.load(source)

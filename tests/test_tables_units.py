@@ -630,3 +630,18 @@ def test_sigma_vth_with_kit_file_missing_fails(monkeypatch, tmp_path):
             mismatch.sigma_vth("sky130_fd_pr__pfet_01v8", 1.0, 4.0)
     finally:
         clear_kit_caches()
+
+
+# swept lengths from the command line
+def test_lengths_are_sorted_for_the_lookup():
+    from arnsize.cli import _lengths
+
+    assert _lengths("4,0.35,12") == (0.35, 4.0, 12.0)
+    assert _lengths("12,4,0.35") == (0.35, 4.0, 12.0)
+
+
+@pytest.mark.parametrize("text", ["0.35,abc", "4,4", "4", "0.3,4", ""])
+def test_bad_lengths_fail_before_any_sweep(text, capsys):
+    code = cli.main(["tables", "targets/az1.yaml", "--lengths", text, "--out", "build/nowhere"])
+    print(f"tables: --lengths {text!r} exits {code}")
+    assert code == 2 and "arnsize:" in capsys.readouterr().err
