@@ -19,21 +19,52 @@ TABLES := build/tables
 TARGET := targets/az1.yaml
 PAIR := az1_input_pair
 
-.PHONY: az1 test tables views pair pair-gds pair-lef pair-netlist signoff pytest
+.PHONY: az1 test tables size sized views netlists pair pair-gds pair-lef pair-netlist signoff pytest
 
-# main job: tables for the target, views from the committed sizes, then the pair's layout and abstract
+BENCHES := op ac noise offset
+
+# main job: tables for the target, sizes and views, then the netlists and the pair's layout and abstract
 az1: tables
+	$(ARNSIZE) size $(TARGET) --out $(DESIGN) --report $(BUILD)/az1.prediction.txt
 	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml
-	$(MAKE) pair
+	$(MAKE) netlists pair
 	cp $(BUILD)/$(PAIR).lef $(DESIGN)/$(PAIR).lef
 
 # gm/ID tables at every corner of the limits, at the target's finger widths
 tables:
 	$(ARNSIZE) tables $(TARGET) --out $(TABLES)
 
+# fresh sizes from the target and the tables, held to the committed ones by sign-off
+size:
+	mkdir -p $(BUILD)
+	$(ARNSIZE) size $(TARGET) --out $(VIEWS) --report $(BUILD)/az1.prediction.txt
+
 # fresh views, held to the committed ones by sign-off
 views:
 	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml --out $(VIEWS)
+
+# The cell's netlist serves LVS and the benches; each bench deck is written from its testbench,
+# in the testbench's folder, where xschem finds the cell's symbol.
+# xschem exits with 10 on these hierarchical testbenches while writing a whole netlist, so the
+# netlist's own lines are checked instead of that code.
+netlists:
+	mkdir -p $(BUILD) $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD) -N az1.spice $(DESIGN)/az1.sch > $(BUILD)/az1.spice.log 2>&1 \
+		|| { cat $(BUILD)/az1.spice.log; exit 1; }
+	grep -q '^.subckt az1 vdd vss inp inn out ibias$$' $(BUILD)/az1.spice
+	for bench in $(BENCHES); do \
+		( cd $(DESIGN) && xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+			--tcl 'set undo_type memory' -o $(CURDIR)/$(BUILD) -N tb_az1_$$bench.spice tb_az1_$$bench.sch ) \
+			> $(BUILD)/tb_az1_$$bench.log 2>&1; \
+		code=$$?; \
+		if [ $$code -ne 0 ] && [ $$code -ne 10 ]; then cat $(BUILD)/tb_az1_$$bench.log; exit 1; fi; \
+		grep -q '^xdut vdd vss inp inn out ibias az1$$' $(BUILD)/tb_az1_$$bench.spice \
+			&& ! grep -q 'IS MISSING' $(BUILD)/tb_az1_$$bench.spice \
+			&& grep -q '^\.endc$$' $(BUILD)/tb_az1_$$bench.spice \
+			&& grep -q '^\.end$$' $(BUILD)/tb_az1_$$bench.spice \
+			|| { echo "xschem: tb_az1_$$bench.spice is incomplete"; exit 1; }; \
+		echo "xschem: wrote $(BUILD)/tb_az1_$$bench.spice"; \
+	done
 
 pair: pair-gds pair-lef pair-netlist
 
@@ -71,7 +102,7 @@ pytest:
 # every stage, timed
 test:
 	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
-	for stage in views tables pair pytest signoff; do \
+	for stage in tables size views netlists pair pytest signoff; do \
 		echo "== stage $$stage"; \
 		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
 		time $(MAKE) --no-print-directory $$stage || exit 1; \

@@ -22,6 +22,39 @@ def cmd_views(args):
     return 0
 
 
+def cmd_size(args):
+    from arnsize.az1 import predict, report, sizing
+
+    target = target_module.load(args.target)
+    sizing.check(target)
+    corners = {corner.name: corner for corner in kit.corners(target.limits)}
+    design_corner = corners.get("tt") or next(iter(corners.values()))
+    devices = sizing.size(target, args.tables, design_corner)
+
+    # write the sizes, then predict from the file just written
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{target.circuit}.sizes.yaml"
+    path.write_text(sizing.sizes_text(target, devices))
+    print(f"arnsize size: wrote {path}")
+    sizes = sizes_module.load(path)
+    supplies, wanted = report.levels(target.limits, target.vcm_v)
+    predictions = {}
+    for corner_name, vcm in wanted:
+        tables = predict.Tables(args.tables, corners[corner_name], target.kit)
+        condition = predict.Condition(corner_name, supplies[corner_name], vcm)
+        predictions[(corner_name, vcm)] = predict.predict(sizes, tables, condition, target.output_v,
+                                                          target.load_pf * 1e-12)
+    lines, unpredicted = report.judge(target.limits, predictions)
+    text = report.text(lines, unpredicted, predictions)
+    print(text, end="")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+        print(f"arnsize size: wrote {args.report}")
+    return 0
+
+
 def cmd_layout_check(args):
     from arnsize import layout_check
 
@@ -133,6 +166,13 @@ def build_parser():
     level.add_argument("--density", type=float, help="inversion level as ID/W in A/um")
     level.add_argument("--vgs", type=float, help="gate-source voltage magnitude")
     look.set_defaults(run=cmd_lookup)
+
+    size = commands.add_parser("size", help="size a circuit from its target file and predict its rows")
+    size.add_argument("target", help="target file, such as targets/az1.yaml")
+    size.add_argument("--tables", default="build/tables", help="folder of the tables (default: build/tables)")
+    size.add_argument("--out", default="design/az1", help="folder of the sizes file (default: design/az1)")
+    size.add_argument("--report", help="also write the prediction report to this file")
+    size.set_defaults(run=cmd_size)
 
     check = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
     check.add_argument("gds", help="GDS file of the cell")

@@ -7,8 +7,22 @@ from arnsize.files import read_mapping
 
 KITS = ("sky130A",)
 PAIR_MODELS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 MIN_LENGTH_UM = 0.35
 GRID_UM = 0.005
+
+# every role of the whole OTA, with the model family it must use
+ROLES = {
+    "input_pair": "sky130_fd_pr__pfet_01v8_lvt",
+    "tail": "sky130_fd_pr__pfet_01v8",
+    "sink": "sky130_fd_pr__nfet_01v8",
+    "degeneration": "sky130_fd_pr__nfet_01v8",
+    "nmos_cascode": "sky130_fd_pr__nfet_01v8",
+    "pmos_cascode": "sky130_fd_pr__pfet_01v8",
+    "mirror": "sky130_fd_pr__pfet_01v8",
+    "ncas_bias": "sky130_fd_pr__nfet_01v8",
+    "pcas_bias": "sky130_fd_pr__pfet_01v8",
+}
 
 
 class SizesError(Exception):
@@ -29,12 +43,34 @@ class Pair:
 
 
 @dataclass(frozen=True)
+class Device:
+    role: str
+    model: str
+    fingers: int
+    finger_width_um: float
+    length_um: float
+    series: int = 1
+    current_ua: float = None
+
+    @property
+    def area_um2(self):
+        return self.fingers * self.series * self.finger_width_um * self.length_um
+
+
+@dataclass(frozen=True)
 class Sizes:
     path: Path
     circuit: str
     kit: str
     origin: str
     pair: Pair
+    devices: dict = None
+    reference_ua: float = None
+
+    @property
+    def complete(self):
+        """True when every role of the OTA is sized, not the input pair alone."""
+        return bool(self.devices) and set(ROLES) <= set(self.devices) and self.reference_ua is not None
 
 
 def _on_grid(value):
@@ -49,6 +85,26 @@ def _number(entry, key, where):
     return value
 
 
+def _whole(entry, key, where, least):
+    value = _number(entry, key, where)
+    if int(value) != value or value < least:
+        raise SizesError(f"{where}: {key} must be a whole number of at least {least}, not {value}")
+    return int(value)
+
+
+def _geometry(entry, where):
+    width = float(_number(entry, "finger_width_um", where))
+    length = float(_number(entry, "length_um", where))
+    if length < MIN_LENGTH_UM:
+        raise SizesError(f"{where}: length {length} um is below {MIN_LENGTH_UM} um")
+    if width < 0.42:
+        raise SizesError(f"{where}: finger width {width} um is below the kit's 0.42 um")
+    for key, value in (("length_um", length), ("finger_width_um", width)):
+        if not _on_grid(value):
+            raise SizesError(f"{where}: {key} {value} is off the {GRID_UM} um grid")
+    return width, length
+
+
 def _pair(entry, where):
     if not isinstance(entry, dict):
         raise SizesError(f"{where}: not a mapping")
@@ -57,8 +113,7 @@ def _pair(entry, where):
         raise SizesError(f"{where}: model {model!r} is not one of {', '.join(PAIR_MODELS)}")
     fingers = _number(entry, "fingers", where)
     rows = _number(entry, "rows", where)
-    width = float(_number(entry, "finger_width_um", where))
-    length = float(_number(entry, "length_um", where))
+    width, length = _geometry(entry, where)
 
     # check the layout's constraints
     if int(fingers) != fingers or fingers < 2:
@@ -67,14 +122,22 @@ def _pair(entry, where):
         raise SizesError(f"{where}: the pair is drawn in 2 mirrored rows, not {rows}")
     if fingers % rows:
         raise SizesError(f"{where}: {fingers} fingers do not split evenly over {rows} rows")
-    if length < MIN_LENGTH_UM:
-        raise SizesError(f"{where}: length {length} um is below {MIN_LENGTH_UM} um")
-    if width < 0.42:
-        raise SizesError(f"{where}: finger width {width} um is below the kit's 0.42 um")
-    for key, value in (("length_um", length), ("finger_width_um", width)):
-        if not _on_grid(value):
-            raise SizesError(f"{where}: {key} {value} is off the {GRID_UM} um grid")
     return Pair(model, int(fingers), width, length, int(rows))
+
+
+def _device(role, entry, where):
+    if not isinstance(entry, dict):
+        raise SizesError(f"{where}: not a mapping")
+    model = entry.get("model")
+    if model != ROLES[role]:
+        raise SizesError(f"{where}: model {model!r} is not {ROLES[role]}")
+    width, length = _geometry(entry, where)
+    fingers = _whole(entry, "fingers", where, 1)
+    series = _whole(entry, "series", where, 1) if "series" in entry else 1
+    current = entry.get("current_ua")
+    if current is not None:
+        current = float(_number(entry, "current_ua", where))
+    return Device(role, model, fingers, width, length, series, current)
 
 
 def load(path):
@@ -90,4 +153,15 @@ def load(path):
     if not isinstance(devices, dict) or "input_pair" not in devices:
         raise SizesError(f"{path}: no devices.input_pair entry")
     pair = _pair(devices["input_pair"], f"{path}: devices.input_pair")
-    return Sizes(path, circuit, kit, str(data.get("origin", "")), pair)
+
+    # the rest of the OTA, once it is sized
+    unknown = set(devices) - set(ROLES)
+    if unknown:
+        raise SizesError(f"{path}: unknown roles {', '.join(sorted(unknown))}")
+    parsed = {role: _device(role, entry, f"{path}: devices.{role}") for role, entry in devices.items()}
+    reference = data.get("reference_ua")
+    if reference is not None:
+        reference = float(_number(data, "reference_ua", path))
+        if reference <= 0:
+            raise SizesError(f"{path}: reference_ua must be above 0")
+    return Sizes(path, circuit, kit, str(data.get("origin", "")), pair, parsed, reference)

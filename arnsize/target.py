@@ -1,11 +1,15 @@
 """Target file reader"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from arnsize import kit as kit_module
 from arnsize.files import read_mapping
-from arnsize.sizes import GRID_UM
+from arnsize.sizes import GRID_UM, MIN_LENGTH_UM
+
+# the designer's choices a role may hold beside its model and finger width
+CHOICES = ("length_um", "current_ua", "gm_id", "density_ua_per_um", "series")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class TargetError(Exception):
@@ -17,6 +21,19 @@ class Role:
     name: str
     model: str
     finger_width_um: float
+    choices: dict = field(default_factory=dict)
+
+    def get(self, key, default=None):
+        return self.choices.get(key, default)
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    reference: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -26,6 +43,11 @@ class Target:
     kit: str
     limits: Path
     roles: tuple
+    load_pf: float = None
+    output_v: float = None
+    vcm_v: tuple = ()
+    reference_ua: float = None
+    crossings: tuple = ()
 
     def finger_widths(self):
         """Finger widths for each model, as the tables need them."""
@@ -33,6 +55,26 @@ class Target:
         for role in self.roles:
             widths.setdefault(role.model, set()).add(role.finger_width_um)
         return {model: sorted(values) for model, values in widths.items()}
+
+    def role(self, name):
+        for role in self.roles:
+            if role.name == name:
+                return role
+        raise TargetError(f"{self.path}: no role {name!r}")
+
+
+def _number(value, what, where, low=None, high=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TargetError(f"{where}: {what} must be a number, not {value!r}")
+    if low is not None and value <= low:
+        raise TargetError(f"{where}: {what} {value:g} must be above {low:g}")
+    if high is not None and value > high:
+        raise TargetError(f"{where}: {what} {value:g} must be at most {high:g}")
+    return float(value)
+
+
+def _on_grid(value):
+    return abs(value / GRID_UM - round(value / GRID_UM)) <= 1e-6
 
 
 def _role(name, entry, where):
@@ -47,9 +89,41 @@ def _role(name, entry, where):
         raise TargetError(f"{where}: finger_width_um must be a number, not {width!r}")
     if width < 0.42:
         raise TargetError(f"{where}: finger width {width} um is below the kit's 0.42 um")
-    if abs(width / GRID_UM - round(width / GRID_UM)) > 1e-6:
+    if not _on_grid(width):
         raise TargetError(f"{where}: finger width {width} um is off the {GRID_UM} um grid")
-    return Role(name, model, float(width))
+
+    # the designer's choices
+    unknown = set(entry) - {"model", "finger_width_um", *CHOICES}
+    if unknown:
+        raise TargetError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    choices = {}
+    for key in CHOICES:
+        if key in entry:
+            choices[key] = _number(entry[key], key, where, low=0)
+    length = choices.get("length_um")
+    if length is not None:
+        if length < MIN_LENGTH_UM:
+            raise TargetError(f"{where}: length {length:g} um is below {MIN_LENGTH_UM} um")
+        if not _on_grid(length):
+            raise TargetError(f"{where}: length {length:g} um is off the {GRID_UM} um grid")
+    if "series" in choices and choices["series"] != int(choices["series"]):
+        raise TargetError(f"{where}: series must be a whole number, not {choices['series']:g}")
+    return Role(name, model, float(width), choices)
+
+
+def _crossing(entry, where):
+    if not isinstance(entry, dict):
+        raise TargetError(f"{where}: not a mapping")
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise TargetError(f"{where}: no name")
+    process = entry.get("process")
+    if process not in PROCESSES:
+        raise TargetError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    vdd = _number(entry.get("vdd"), "vdd", where, low=0, high=2.0)
+    temp = _number(entry.get("temp"), "temp", where, low=-56, high=150)
+    reference = _number(entry.get("reference", 1.0), "reference", where, low=0, high=2.0)
+    return Crossing(name, process, vdd, temp, reference)
 
 
 def load(path):
@@ -69,4 +143,21 @@ def load(path):
     if not isinstance(roles, dict) or not roles:
         raise TargetError(f"{path}: no roles")
     parsed = tuple(_role(name, entry, f"{path}: roles.{name}") for name, entry in roles.items())
-    return Target(path, circuit, kit, Path(limits), parsed)
+
+    # operating conditions, needed by the sizing only
+    extra = {}
+    for key, low, high in (("load_pf", 0, 1000), ("output_v", 0, 2.0), ("reference_ua", 0, 100)):
+        if key in data:
+            extra[key] = _number(data[key], key, path, low=low, high=high)
+    if "vcm_v" in data:
+        levels = data["vcm_v"]
+        if not isinstance(levels, list) or not levels:
+            raise TargetError(f"{path}: vcm_v must be a list of input levels")
+        extra["vcm_v"] = tuple(_number(level, "vcm_v", path, low=-0.5, high=2.0) for level in levels)
+    if "crossings" in data:
+        entries = data["crossings"]
+        if not isinstance(entries, list):
+            raise TargetError(f"{path}: crossings must be a list")
+        extra["crossings"] = tuple(_crossing(entry, f"{path}: crossings[{index}]")
+                                   for index, entry in enumerate(entries))
+    return Target(path, circuit, kit, Path(limits), parsed, **extra)

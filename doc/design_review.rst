@@ -57,7 +57,10 @@ First round
        1.3 V stay a stretch row at tt.
      - ac bench at ss_hot, vcm 0.3 (``signoff sim``, schematic). Offset bench
        means at vcm 0.3 and 1.0 within 1 mV of each other.
-     - open: needs the sized AZ1 schematic and its benches
+     - open: in the ``signoff sim signoff/az1.toml BENCH --schematic`` runs of the sizing change (section Schematic runs) the ac bench at ss_hot, vcm 0.3 V held the output at
+       0.9 V (residuals 0.004 mV at inn, 0.0001 mV at out) and gave
+       86.05 dB. The 40-sample offset means at vcm 0.3 and 1.0 V have not
+       been compared yet.
    * - 2
      - The noise budget used 4kT(2/3)gm. The kit's nfet_01v8 gives 2.1 times
        4kT gm of white drain noise (1.31 pA/rtHz at 10 MHz against 0.89 pA/rtHz
@@ -73,8 +76,11 @@ First round
      - open: the tables now hold the kit's .noise densities (``arnsize
        tables``). In the test run given in gm/ID tables (section Checks against ngspice), nfet_01v8 2 fingers of
        4/6 um at 4 uA read 1.322 pA/rtHz of white drain noise and gamma 2.20
-       against a single-device .noise run (0.0 percent apart). The sized
-       schematic and its noise shares are still needed.
+       against a single-device .noise run (0.0 percent apart). In
+       the schematic runs (section Schematic runs) the sized AZ1 reads at most
+       45.69 nV/rtHz at ss_hot, so the binding row is met, while the gate's
+       45 nV/rtHz is missed by 0.69 nV/rtHz. The tool prints each role's share
+       (degeneration 0.53, input pair 0.35, mirror 0.10 of the power at tt).
    * - 3
      - The offset budget assumed a small matching constant. The kit gives
        pfet_01v8_lvt 10.89 mV um per device. A 38/2 pair alone gives sigma
@@ -94,7 +100,10 @@ First round
        pair as W = 10 nf = 1 m = 10 without mult, and then all ten fingers
        share one mismatch draw (sigma 1.81 mV against 0.56 mV with
        mult = 10, 100 samples). The offset bench and the sizing must give each
-       finger its own draw. The sized schematic is still needed.
+       finger its own draw. The sized schematic now draws every finger as its
+       own instance. Its 40-sample offset at tt gives sigma 0.74 mV at
+       vcm 0.3 V and 0.77 mV at 1.0 V, and mean plus and minus 3 sigma within
+       2.38 mV (section Schematic runs), against the 0.69 mV sigma that the tool predicts.
    * - 4
      - The CI estimate was 25 min on 8 cores, and three times that is 75 min,
        not 45. Each ngspice start loads the combined library in 3.6 to 4.8 s,
@@ -163,7 +172,11 @@ Second round
      - Every bench at three corners and both vcm, and 40 offset samples, give
        the same figures with and without the nodeset. A case that forces the
        servo to its bound is void.
-     - open: needs the generated testbenches
+     - open: the generated benches bound the servo, set the nodeset, print
+       both residuals and end ngspice with an error beyond 20 mV or 1 mV.
+       Every schematic run at three corners and both vcm was valid (largest
+       residuals 1.93 mV at inn and 0.064 mV at out, among the offset
+       samples). The runs without the nodeset are still to be compared.
    * - 7
      - Sinks at gm/ID near 5 need 0.34, 0.45 and 0.27 V of saturation voltage
        (tt, ss_hot, ff_cold). An 8/8 mirror leaves its diode side 0.54 V at
@@ -216,7 +229,11 @@ Second round
        are listed in may_fail.
      - ``signoff sim`` of ac and noise on the schematic prints phase margin
        and 1/f corner at three corners, and the DC gain at vcm 0.0 and 1.3.
-     - open: needs the generated ac and noise benches
+     - open: the schematic runs printed phase margin (31.5 to 37.0 deg, a
+       stretch miss) and the 1/f corner (2.7 to 5.0 kHz) at three corners, and
+       the DC gain at vcm 0.0 and 1.3 V (82.19 and 80.90 dB at tt). UGB and
+       phase margin come only from a measure that succeeded, listed in
+       may_fail.
    * - 11
      - The datasheet could not be a rebuilt view, because sign-off's
        values.csv does not exist before the run and each run empties
@@ -236,7 +253,9 @@ Second round
        held at 0.9 V by the servo on inn (Architecture, section Sign-off).
      - The generated offset deck contains the servo. 40-sample means at vcm
        0.3 and 1.0 lie within 1 mV of each other.
-     - open: needs the generated offset bench. Note that the locked
+     - open: the offset deck holds the bounded servo (section Schematic
+       runs). The 40-sample means at vcm 0.3 and 1.0 V are still to be
+       compared within 1 mV. Note that the locked
        specification still describes the offset row as "input offset in unity
        gain". The project cannot edit the locked file, so the wording stands
        until the specification is changed.
@@ -293,6 +312,17 @@ abstract held, and the planted fault missing_guard_ring was caught by the
 layout rule check ("guard ring is missing"). The pair measured 2448 um2 of
 layout. These runs bear on two of the points found sound, and close none of the
 fifteen findings.
+
+Schematic runs
+--------------
+
+``arnsize size targets/az1.yaml`` sized the whole AZ1, ``arnsize views`` wrote its
+schematic and benches, and ``signoff sim signoff/az1.toml BENCH --schematic``
+ran each bench at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, with 40
+mismatch samples for the offset row. The figures are in the user guide's page
+Sizing AZ1. They bear on findings 1, 2, 3, 6, 10 and 12 above, and on finding
+24 of the fourth round (servo gain of 100 per volt), whose offset samples of up
+to 1.93 mV all stayed valid. None of these findings is closed yet.
 
 How a finding is closed
 -----------------------

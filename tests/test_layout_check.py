@@ -150,7 +150,7 @@ def good(script):
 def test_built_pair_passes(capsys, good):
     status, lines = run_check(capsys, good)
     assert status == 0
-    assert lines[-1] == f"layout-check: PASS {CELL} (2 rows, 24 fingers, ring closed)"
+    assert lines[-1] == f"layout-check: PASS {CELL} (2 rows, 36 fingers, ring closed)"
     assert findings(lines) == []
 
 

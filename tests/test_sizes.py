@@ -32,10 +32,10 @@ def write(tmp_path, text):
 def test_committed_sizes_read():
     loaded = sizes.load(COMMITTED)
     print(f"read {COMMITTED.name}: {loaded.pair}")
-    assert loaded.origin == "starting point"
-    assert loaded.pair.fingers == 10
+    assert loaded.origin == "arnsize size"
+    assert loaded.pair.fingers == 16
     assert loaded.pair.finger_width_um == 10.0
-    assert loaded.pair.device_area_um2 == pytest.approx(400.0)
+    assert loaded.pair.device_area_um2 == pytest.approx(960.0)
 
 
 def test_good_case_reads(tmp_path):

@@ -568,7 +568,7 @@ def test_target_loads(monkeypatch):
     monkeypatch.chdir(ROOT)
     loaded = target.load("targets/az1.yaml")
     print(loaded.finger_widths())
-    assert loaded.finger_widths() == {"sky130_fd_pr__nfet_01v8": [4.0], "sky130_fd_pr__pfet_01v8": [4.0],
+    assert loaded.finger_widths() == {"sky130_fd_pr__nfet_01v8": [1.0, 4.0], "sky130_fd_pr__pfet_01v8": [1.0, 4.0],
                                       "sky130_fd_pr__pfet_01v8_lvt": [10.0]}
 
 

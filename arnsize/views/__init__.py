@@ -9,4 +9,23 @@ def write_views(sizes, out):
     script.write_text(pair_layout.PairLayout(sizes.pair).script(name))
     drawing = out / "az1_input_pair.sch"
     drawing.write_text(pair_schematic.schematic(sizes.pair, name))
-    return [script, drawing]
+    written = [script, drawing]
+    if sizes.complete:
+        written += write_ota_views(sizes, out)
+    return written
+
+
+def write_ota_views(sizes, out):
+    from arnsize.views import az1_schematic, benches
+
+    name = sizes.path.as_posix()
+    written = []
+    for file_name, text in (("az1.sch", az1_schematic.schematic(sizes, name)),
+                            ("az1.sym", az1_schematic.symbol(name))):
+        (out / file_name).write_text(text)
+        written.append(out / file_name)
+    for bench in benches.BENCHES:
+        path = out / f"tb_az1_{bench}.sch"
+        path.write_text(az1_schematic.testbench(bench, benches.code(bench), name))
+        written.append(path)
+    return written

@@ -1,0 +1,1 @@
+"""AZ1, the folded-cascode OTA"""

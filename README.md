@@ -1,15 +1,15 @@
 # arnsize
 
-arnsize is a gm/ID sizing tool for the SKY130 process. You give it a sizes or target file, and it writes the views that sign-off needs: layout scripts for Magic, xschem schematics and, in later releases, testbenches and a Verilog-A model. It is proved on AZ1, the PMOS-input folded-cascode OTA of an auto-zero stabilized voltage buffer ("An Auto-Zero Stabilized Voltage Buffer with a Quiet Chopping Scheme and Constant Input Current", ISSCC 2019, paper 18.3).
+arnsize is a gm/ID sizing tool for the SKY130 process. You give it a target file, and it sizes the circuit from its own gm/ID tables and writes the views that sign-off needs: sizes, xschem schematics, symbols and testbenches, layout scripts for Magic and, in later releases, a Verilog-A model. It is proved on AZ1, the PMOS-input folded-cascode OTA of an auto-zero stabilized voltage buffer ("An Auto-Zero Stabilized Voltage Buffer with a Quiet Chopping Scheme and Constant Input Current", ISSCC 2019, paper 18.3).
 
-Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices at every corner of the specification, and draws the input pair of AZ1 from design/az1/az1.sizes.yaml. The pair is a common-centroid array of pfet_01v8_lvt fingers (ABBA in each row, rows mirrored) with a dummy at each end of every row, in one n-well tied to the common source, inside a closed n-tap guard ring and a p-tap ring tied to vss.
+Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices at every corner of the specification, sizes the whole of AZ1 from targets/az1.yaml, writes its schematic, symbol and four sign-off testbenches, and draws the input pair of AZ1 from design/az1/az1.sizes.yaml. The pair is a common-centroid array of pfet_01v8_lvt fingers (ABBA in each row, rows mirrored) with a dummy at each end of every row, in one n-well tied to the common source, inside a closed n-tap guard ring and a p-tap ring tied to vss.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make az1` | runs the main job on the committed target and sizes: builds the gm/ID tables of targets/az1.yaml under build/tables/, writes the views into design/az1/, then builds the pair's GDS, LVS netlist and LEF under build/az1/ |
-| `make test` | rebuilds every view and the tables under build/, runs the tests, then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
+| `make az1` | runs the main job on the committed target: builds the gm/ID tables of targets/az1.yaml under build/tables/, sizes AZ1 into design/az1/az1.sizes.yaml, writes the views into design/az1/, then builds the netlists of the cell and its benches and the pair's GDS, LVS netlist and LEF under build/az1/ |
+| `make test` | rebuilds the tables, the sizes and every view under build/, runs the tests, then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
 
 `.ci/run` installs the packages that these commands use and calls `make test`.
 
@@ -20,6 +20,38 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Mag
 ## gm/ID tables
 
 `arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the capacitances, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. The user guide's page gm/ID tables describes the sweep, the contents, the usable range and the lookup.
+
+## AZ1
+
+`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role and the miss list. The user guide's page Sizing AZ1 describes the circuit, the target file and the prediction, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| vdd | supply | 1.8 V nominal |
+| vss | supply | ground, also the substrate |
+| inp | input | non-inverting input |
+| inn | input | inverting input |
+| out | output | single-ended output |
+| ibias | input | reference current of 0.4 uA, sunk from a source at vdd |
+
+| Row | Limit | Schematic, worst of tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V |
+| --- | --- | --- |
+| Supply current | at most 12 uA | 9.57 uA |
+| DC gain | at least 75 dB | 86.05 dB |
+| Output resistance | at least 150 MOhm | 459.8 MOhm |
+| Integrator ripple | at most 100 nV | 99.63 nV |
+| White noise at 100 kHz | at most 50 nV/rtHz | 45.69 nV/rtHz |
+| UGB into 2 pF | at least 2 MHz | 3.23 MHz |
+| Offset, mean and 3 sigma of 40 samples at tt | within 4 mV | 2.38 mV |
+| Phase margin (stretch) | at least 60 deg | 31.5 deg, missed |
+
+These are schematic figures from the runs named on that page. No row is judged after extraction yet, because the OTA has no layout.
+
+| View | State |
+| --- | --- |
+| Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
+| Schematic simulation | every binding row met at three corners; the gate before layout missed (gain, noise) |
+| Layout, DRC, LVS, extraction | not started for the whole OTA; the input pair alone is drawn |
 
 ## The input pair
 
@@ -40,6 +72,6 @@ The sizes file records the number of fingers and the finger width of each device
 
 | Item | Value |
 | --- | --- |
-| Devices | 2 of pfet_01v8_lvt, 10 fingers of 10/4 um each (400 um2) |
-| Rows | 2 of 12 fingers, the 2 end fingers of each row dummies |
-| Cell size | 70.58 by 34.7 um (from the LEF that `make az1` wrote) |
+| Devices | 2 of pfet_01v8_lvt, 16 fingers of 10/6 um each (960 um2) |
+| Rows | 2 of 18 fingers, the 2 end fingers of each row dummies |
+| Cell size | 136.22 by 34.7 um (from the LEF that `make az1` wrote) |
