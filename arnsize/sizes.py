@@ -52,10 +52,6 @@ class Device:
     series: int = 1
     current_ua: float = None
 
-    @property
-    def area_um2(self):
-        return self.fingers * self.series * self.finger_width_um * self.length_um
-
 
 @dataclass(frozen=True)
 class Sizes:

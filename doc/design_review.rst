@@ -176,7 +176,13 @@ Second round
        both residuals and end ngspice with an error beyond 20 mV or 1 mV.
        Every schematic run at three corners and both vcm was valid (largest
        residuals 1.93 mV at inn and 0.064 mV at out, among the offset
-       samples). The runs without the nodeset are still to be compared.
+       samples). In tests/test_benches.py the ac, noise, op and offset
+       figures with and without the nodeset agreed at tt and at ss, 125 C,
+       1.62 V, at vcm 0.3 and 1.0 V (within 0.1 percent), and a forced 400 mV
+       offset drove the servo to its bound (300 mV at inn, 900 mV at out), so
+       the run ended with exit code 1 and printed no figure. The runs
+       without the nodeset at ff_cold and for the 40 offset samples are not
+       made yet.
    * - 7
      - Sinks at gm/ID near 5 need 0.34, 0.45 and 0.27 V of saturation voltage
        (tt, ss_hot, ff_cold). An 8/8 mirror leaves its diode side 0.54 V at
@@ -322,7 +328,12 @@ ran each bench at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, with 40
 mismatch samples for the offset row. The figures are in the user guide's page
 Sizing AZ1. They bear on findings 1, 2, 3, 6, 10 and 12 above, and on finding
 24 of the fourth round (servo gain of 100 per volt), whose offset samples of up
-to 1.93 mV all stayed valid. None of these findings is closed yet.
+to 1.93 mV all stayed valid. In tests/test_benches.py an offset of 3.5 mV,
+forced by a source in series with inp rather than drawn from the kit's
+mismatch, read back as 3.4979 mV with 0.117 mV left at the output, and each
+bench's servo brought a perturbed output back to 0.9 V in a transient, while a
+copy with the servo's sign reversed ran to 1.80 V. None of these findings is
+closed yet.
 
 How a finding is closed
 -----------------------

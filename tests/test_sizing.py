@@ -170,6 +170,27 @@ def test_garbled_limits_fail(tmp_path):
         report.rows(path)
 
 
+# headroom
+
+class _Point:
+    def __init__(self, vds, vdsat):
+        self.vds, self.vdsat = vds, vdsat
+
+
+@pytest.mark.parametrize("first, second", [((0.30, 0.10), (0.25, 0.10)), ((0.25, 0.10), (0.30, 0.10))])
+def test_headroom_takes_the_worse_side_in_either_order(first, second):
+    from arnsize.az1 import predict
+    points = {"mirror": _Point(*first), "mirror_diode_side": _Point(*second), "sink": _Point(0.1, 0.2)}
+    assert predict.worst_headroom(points, "mirror") == pytest.approx(0.15)
+
+
+def test_headroom_of_a_missing_role_fails():
+    from arnsize.az1 import predict
+    from arnsize.tables import TableError
+    with pytest.raises(TableError, match="no operating point of role tail"):
+        predict.worst_headroom({"sink": _Point(0.1, 0.2)}, "tail")
+
+
 # views
 
 def test_schematic_holds_every_instance():

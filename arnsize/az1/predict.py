@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from arnsize.tables import TableError
-from arnsize.tables.lookup import BOLTZMANN, open_table
+from arnsize.tables.lookup import BOLTZMANN, OperatingPoint, open_table
 
 # fixed points settle within these many passes
 PASSES = 40
@@ -115,9 +115,9 @@ def solve(sizes, tables, condition, output_v):
     per_cascode = cascode_current / cascode.fingers
     mirror, upper = devices["mirror"], devices["pmos_cascode"]
 
-    def mirror_gate(_):
-        x = nodes.get("xa", vdd - 0.25)
-        return vdd - _gate(tables(mirror), mirror.length_um, cascode_current / mirror.fingers, vdd - x, 0.0)
+    def mirror_gate():
+        return vdd - _gate(tables(mirror), mirror.length_um, cascode_current / mirror.fingers,
+                           vdd - nodes["xa"], 0.0)
 
     def upper_source(x, drain):
         return nodes["pcas"] + _gate(tables(upper), upper.length_um, cascode_current / upper.fingers,
@@ -127,7 +127,7 @@ def solve(sizes, tables, condition, output_v):
     for _ in range(PASSES):
         before = nodes["d1"]
         nodes["xa"] = _settle(lambda x: upper_source(x, nodes["d1"]), vdd - 0.25, "pmos cascode source")
-        nodes["d1"] = mirror_gate(None)
+        nodes["d1"] = mirror_gate()
         if abs(nodes["d1"] - before) < TOLERANCE_V:
             break
     nodes["xb"] = _settle(lambda x: upper_source(x, output_v), vdd - 0.25, "output cascode source")
@@ -152,6 +152,14 @@ def _point(tables, device, fingers, vgs, vds, vsb):
     table = tables(device)
     point = table.point(device.length_um, max(vds, table.vds[0], table.noise_vds[0]), vsb, vgs=vgs, fingers=fingers)
     return dataclasses.replace(point, vds=vds)
+
+
+def worst_headroom(points, role):
+    """Least drain-source voltage above saturation among a role's operating points (both sides of a pair)."""
+    sides = [key for key in points if key == role or key.startswith(role + "_")]
+    if not sides:
+        raise TableError(f"no operating point of role {role}")
+    return min(points[key].vds - points[key].vdsat for key in sides)
 
 
 def predict(sizes, tables, condition, output_v, load_f):
@@ -182,8 +190,7 @@ def predict(sizes, tables, condition, output_v, load_f):
 
     # headroom by role, the worse side of each
     for role in SATURATED:
-        sides = [key for key in p if key == role or key.startswith(role + "_")]
-        result.headroom[role] = min(p[key].vds - p[key].vdsat for key in sides)
+        result.headroom[role] = worst_headroom(p, role)
     result.headroom["degeneration"] = p["degeneration"].vds - p["degeneration"].vdsat
 
     # small-signal resistances at the folding node and the output
@@ -218,8 +225,6 @@ def predict(sizes, tables, condition, output_v, load_f):
                                      - math.atan(ugb / (2 * pole_mirror)))
 
     # noise at the input, each device's drain noise through its gain to the output current
-    kelvin = tables.corner.temp + 273.15
-
     def drain_noise(point, frequency):
         return point.sid_white + point.sid_flicker_at(frequency)
 
@@ -278,7 +283,6 @@ def _triode(table, device, fingers, gate, drop):
               ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgd", "cdd", "cjd")}
     noise = {name: table.value(name, length, gate, max(drop, table.noise_vds[0]), 0.0)
              for name in ("sid_white", "sid_flicker", "sid_flicker_10k")}
-    from arnsize.tables.lookup import OperatingPoint
     slope = math.log(noise["sid_flicker"] / noise["sid_flicker_10k"]) / math.log(100.0)
     kelvin = table.temp + 273.15
     return OperatingPoint(
