@@ -126,7 +126,11 @@ First round
        (``.ci/run``, clean clone, ``taskset -c 0,1``) the stages took 9 s
        (install), 0.2 s (views), 238 s (tables, 426 s of ngspice CPU), 1.7 s
        (pair layout), 29 s (tests) and 7.4 s (sign-off), under 5 minutes in
-       all. The sizing and bench stages are not in place yet.
+       all. With the sized AZ1 (CI run of the sizing change, same set-up) the
+       tables grew to 15 sweeps, since the degeneration and bias devices use
+       1 um fingers, and took 309 s of wall time and 562 s of ngspice CPU.
+       Sizing took 11 s, netlists 0.5 s, tests 87 s and sign-off 43 s with
+       the four benches on the schematic, 7 minutes 40 seconds in all.
    * - 5
      - Every predicted figure was held to 15 percent, offset included. An exact
        offset prediction still misses two of five 40-sample sets by 21 and

@@ -130,6 +130,8 @@ def solve(sizes, tables, condition, output_v):
         nodes["d1"] = mirror_gate()
         if abs(nodes["d1"] - before) < TOLERANCE_V:
             break
+    else:
+        raise TableError(f"mirror gate did not settle in {PASSES} passes")
     nodes["xb"] = _settle(lambda x: upper_source(x, output_v), vdd - 0.25, "output cascode source")
     for fold, drain in (("fp", "d1"), ("fn", "out")):
         nodes[fold] = _settle(
