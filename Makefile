@@ -19,7 +19,7 @@ TABLES := build/tables
 TARGET := targets/az1.yaml
 PAIR := az1_input_pair
 
-.PHONY: az1 test tables size sized views netlists pair pair-gds pair-lef pair-netlist signoff pytest
+.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist signoff pytest
 
 BENCHES := op ac noise offset
 

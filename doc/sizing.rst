@@ -199,6 +199,11 @@ phase margin by about 20 degrees, since it leaves out poles that the schematic
 shows near the UGB. Holding the predictions within 15 percent is the work of the
 prediction check, which is not written yet.
 
+The mirror devices are 32 um2 each, half the 64 um2 of Architecture's starting
+budget, because their gate capacitance sets the pole that limits the phase
+margin. The offset still meets the gate: 0.77 mV of sigma in the schematic runs
+against 1.0 mV.
+
 A first sizing with cascode branches of 0.6 uA and an 8 um NMOS cascode gave
 86.7 dB and 43.5 nV/rtHz at ss_hot, but a phase margin of only 3.6 to 8.4 deg.
 The committed sizing trades 0.65 dB of gain and 2.2 nV/rtHz of noise for a
