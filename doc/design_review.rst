@@ -59,8 +59,9 @@ First round
        means at vcm 0.3 and 1.0 within 1 mV of each other.
      - open: in the ``signoff sim signoff/az1.toml BENCH --schematic`` runs of the sizing change (section Schematic runs) the ac bench at ss_hot, vcm 0.3 V held the output at
        0.9 V (residuals 0.004 mV at inn, 0.0001 mV at out) and gave
-       86.05 dB. The 40-sample offset means at vcm 0.3 and 1.0 V have not
-       been compared yet.
+       86.05 dB. The 40-sample offset means, taken from the mean plus and
+       minus 3 sigma that sign-off printed, were 0.060 mV at vcm 0.3 V and
+       0.067 mV at 1.0 V. No test under tests/ holds them yet.
    * - 2
      - The noise budget used 4kT(2/3)gm. The kit's nfet_01v8 gives 2.1 times
        4kT gm of white drain noise (1.31 pA/rtHz at 10 MHz against 0.89 pA/rtHz
@@ -264,8 +265,9 @@ Second round
      - The generated offset deck contains the servo. 40-sample means at vcm
        0.3 and 1.0 lie within 1 mV of each other.
      - open: the offset deck holds the bounded servo (section Schematic
-       runs). The 40-sample means at vcm 0.3 and 1.0 V are still to be
-       compared within 1 mV. Note that the locked
+       runs). Its 40-sample means were 0.060 and 0.067 mV at vcm 0.3 and
+       1.0 V, within 1 mV of each other, but no test under tests/ holds them
+       yet. Note that the locked
        specification still describes the offset row as "input offset in unity
        gain". The project cannot edit the locked file, so the wording stands
        until the specification is changed.
