@@ -7,7 +7,6 @@ from arnsize.files import read_mapping
 
 KITS = ("sky130A",)
 PAIR_MODELS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
-MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 MIN_LENGTH_UM = 0.35
 GRID_UM = 0.005
 

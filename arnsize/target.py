@@ -9,7 +9,6 @@ from arnsize.sizes import GRID_UM, MIN_LENGTH_UM
 
 # the designer's choices a role may hold beside its model and finger width
 CHOICES = ("length_um", "current_ua", "gm_id", "density_ua_per_um", "series")
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class TargetError(Exception):
@@ -118,8 +117,8 @@ def _crossing(entry, where):
     if not isinstance(name, str) or not name:
         raise TargetError(f"{where}: no name")
     process = entry.get("process")
-    if process not in PROCESSES:
-        raise TargetError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    if process not in kit_module.PROCESSES:
+        raise TargetError(f"{where}: process {process!r} is not one of {', '.join(kit_module.PROCESSES)}")
     vdd = _number(entry.get("vdd"), "vdd", where, low=0, high=2.0)
     temp = _number(entry.get("temp"), "temp", where, low=-56, high=150)
     reference = _number(entry.get("reference", 1.0), "reference", where, low=0, high=2.0)

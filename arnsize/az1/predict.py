@@ -8,12 +8,12 @@ from scipy.optimize import brentq
 
 from arnsize.tables import TableError
 from arnsize.tables.lookup import BOLTZMANN, OperatingPoint, open_table
+from arnsize.views.benches import RIPPLE_OFFSET_V
 
 # fixed points settle within these many passes
 PASSES = 40
 TOLERANCE_V = 1e-6
 WHITE_HZ = 1e5
-RIPPLE_OFFSET_V = 2e-3
 SATURATED = ("tail", "input_pair", "sink", "nmos_cascode", "pmos_cascode", "mirror")
 
 
