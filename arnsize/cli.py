@@ -82,8 +82,10 @@ def _lengths(text):
         raise kit.KitError(f"--lengths {text!r} is not a comma-separated list of numbers") from None
     if len(set(lengths)) != len(lengths) or len(lengths) < 2:
         raise kit.KitError(f"--lengths {text!r} must hold at least two different lengths")
-    if lengths[0] < sizes_module.MIN_LENGTH_UM:
-        raise kit.KitError(f"length {lengths[0]:g} um is below {sizes_module.MIN_LENGTH_UM} um")
+    from arnsize.tables.lookup import MIN_LENGTH_UM
+
+    if lengths[0] < MIN_LENGTH_UM:
+        raise kit.KitError(f"length {lengths[0]:g} um is below {MIN_LENGTH_UM} um")
     return tuple(lengths)
 
 

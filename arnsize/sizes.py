@@ -7,8 +7,14 @@ from arnsize.files import read_mapping
 
 KITS = ("sky130A",)
 PAIR_MODELS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
-MIN_LENGTH_UM = 0.35
 GRID_UM = 0.005
+
+# the kit's least drawn length of each model
+KIT_MIN_LENGTH_UM = {
+    "sky130_fd_pr__nfet_01v8": 0.15,
+    "sky130_fd_pr__pfet_01v8": 0.15,
+    "sky130_fd_pr__pfet_01v8_lvt": 0.35,
+}
 
 # every role of the whole OTA, with the model family it must use
 ROLES = {
@@ -87,11 +93,12 @@ def _whole(entry, key, where, least):
     return int(value)
 
 
-def _geometry(entry, where):
+def _geometry(entry, where, model):
     width = float(_number(entry, "finger_width_um", where))
     length = float(_number(entry, "length_um", where))
-    if length < MIN_LENGTH_UM:
-        raise SizesError(f"{where}: length {length} um is below {MIN_LENGTH_UM} um")
+    least = KIT_MIN_LENGTH_UM[model]
+    if length < least:
+        raise SizesError(f"{where}: length {length} um is below the kit's {least} um")
     if width < 0.42:
         raise SizesError(f"{where}: finger width {width} um is below the kit's 0.42 um")
     for key, value in (("length_um", length), ("finger_width_um", width)):
@@ -108,7 +115,7 @@ def _pair(entry, where):
         raise SizesError(f"{where}: model {model!r} is not one of {', '.join(PAIR_MODELS)}")
     fingers = _number(entry, "fingers", where)
     rows = _number(entry, "rows", where)
-    width, length = _geometry(entry, where)
+    width, length = _geometry(entry, where, model)
 
     # check the layout's constraints
     if int(fingers) != fingers or fingers < 2:
@@ -126,7 +133,7 @@ def _device(role, entry, where):
     model = entry.get("model")
     if model != ROLES[role]:
         raise SizesError(f"{where}: model {model!r} is not {ROLES[role]}")
-    width, length = _geometry(entry, where)
+    width, length = _geometry(entry, where, model)
     fingers = _whole(entry, "fingers", where, 1)
     series = _whole(entry, "series", where, 1) if "series" in entry else 1
     current = entry.get("current_ua")

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from arnsize import kit as kit_module
 from arnsize.files import read_mapping
-from arnsize.sizes import GRID_UM, MIN_LENGTH_UM
+from arnsize.sizes import GRID_UM
+from arnsize.tables.lookup import MIN_LENGTH_UM
 
 # the designer's choices a role may hold beside its model and finger width
 CHOICES = ("length_um", "current_ua", "gm_id", "density_ua_per_um", "series")

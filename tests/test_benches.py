@@ -215,7 +215,8 @@ def test_bench_holds_defaults_servo_and_load(bench):
     assert "iref vdd ibias 0.4u" in lines
     assert "vvdd vdd 0 {vdd}" in lines
     assert "cload out 0 2p" in lines
-    assert "rservo out lp {servo_r} noisy=0" in lines
+    assert "eservo sense 0 out 0 1" in lines
+    assert "rservo sense lp {servo_r} noisy=0" in lines
     assert "bservo inn 0 v = {vcm} + 0.3*tanh({servo_k}*(v(lp) - 0.9))" in lines
     assert lines[0] != "" and not lines[0].startswith("*")
     for line in lines:
@@ -538,3 +539,37 @@ def test_dc_gain_against_gm_times_rout(corner_runs):
     print(f"dc gain {gain:.1f} ({gain_db:.3f} dB), gm {gm * 1e6:.3f} uS times rout {rout / 1e6:.2f} MOhm "
           f"{hand:.1f}, ratio {gain / hand:.3f}")
     assert gain == pytest.approx(hand, rel=HAND_TOLERANCE)
+
+
+# bench figures of a stand-in whose figures are known by hand
+
+TRANSCONDUCTOR = ROOT / "tests" / "cases" / "benches" / "transconductor.spice"
+TRANSCONDUCTOR_GM = 50e-6
+TRANSCONDUCTOR_R = 2e9
+EXACT = 1e-3
+
+
+@pytest.fixture(scope="module")
+def transconductor_ac(tmp_path_factory):
+    print(f"ac bench on the stand-in {TRANSCONDUCTOR.name}", flush=True)
+    text = wrapped(benches.deck("ac", TRANSCONDUCTOR)).replace(".param vcm=0.65", ".param vcm=0.3")
+    return run_ngspice(tmp_path_factory.mktemp("transconductor"), text).check().figures()
+
+
+def test_output_resistance_is_not_loaded_by_the_servo(transconductor_ac):
+    rout = transconductor_ac["rout_mohm"] * 1e6
+    print(f"rout {rout / 1e6:.2f} MOhm against {TRANSCONDUCTOR_R / 1e6:.0f} MOhm drawn")
+    assert rout == pytest.approx(TRANSCONDUCTOR_R, rel=EXACT)
+
+
+def test_gain_ripple_and_ugb_of_the_stand_in(transconductor_ac):
+    gain = TRANSCONDUCTOR_GM * TRANSCONDUCTOR_R
+    ugb = TRANSCONDUCTOR_GM / (2 * math.pi * LOAD_F)
+    figures = transconductor_ac
+    print(f"gain {figures['dc_gain_db']:.3f} dB against {20 * math.log10(gain):.3f} dB, "
+          f"ripple {figures['ripple_nv']:.3f} nV, ugb {figures['ugb_mhz']:.4f} MHz against {ugb / 1e6:.4f} MHz, "
+          f"phase margin {figures['phase_margin_deg']:.2f} deg")
+    assert 10 ** (figures["dc_gain_db"] / 20) == pytest.approx(gain, rel=EXACT)
+    assert figures["ripple_nv"] * 1e-9 == pytest.approx(benches.RIPPLE_OFFSET_V / gain, rel=EXACT)
+    assert figures["ugb_mhz"] * 1e6 == pytest.approx(ugb, rel=EXACT)
+    assert figures["phase_margin_deg"] == pytest.approx(90, abs=0.1)

@@ -48,7 +48,7 @@ def test_length_at_the_minimum_passes(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("length_um: 4", "length_um: 0.345", "below 0.35"),
+    ("length_um: 4", "length_um: 0.345", "below the kit's 0.35"),
     ("finger_width_um: 10", "finger_width_um: 0.415", "below the kit's 0.42"),
     ("finger_width_um: 10", "finger_width_um: 10.002", "off the 0.005 um grid"),
     ("fingers: 10", "fingers: 9", "do not split evenly"),
@@ -81,3 +81,16 @@ def test_list_instead_of_mapping_fails(tmp_path):
 def test_missing_pair_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match="input_pair"):
         sizes.load(write(tmp_path, GOOD.split("devices:")[0] + "devices: {}\n"))
+
+
+CASCODE = "  nmos_cascode: {model: sky130_fd_pr__nfet_01v8, fingers: 2, finger_width_um: 4, length_um: LENGTH}\n"
+
+
+def test_nfet_at_the_kit_minimum_passes(tmp_path):
+    loaded = sizes.load(write(tmp_path, GOOD + CASCODE.replace("LENGTH", "0.15")))
+    assert loaded.devices["nmos_cascode"].length_um == 0.15
+
+
+def test_nfet_below_the_kit_minimum_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="below the kit's 0.15"):
+        sizes.load(write(tmp_path, GOOD + CASCODE.replace("LENGTH", "0.145")))

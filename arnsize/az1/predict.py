@@ -200,8 +200,9 @@ def predict(sizes, tables, condition, output_v, load_f):
     r_degeneration = 1 / p["degeneration"].gds
     s = p["sink"]
     r_sink = (1 + (s.gm + s.gmb) * r_degeneration) / s.gds + r_degeneration
-    # the pair's own conductance reaches the output twice, once directly and once through the tail and mirror
-    r_fold = 1 / (2 * p["input_pair"].gds + 1 / r_sink)
+    # Half the pair's drain conductance loads the folding node, since its source sees the partner's
+    # 1/gm, and the partner returns the other half through the mirror, so the output sees gds once.
+    r_fold = 1 / (p["input_pair"].gds + 1 / r_sink)
     c = p["nmos_cascode"]
     r_down = (1 + (c.gm + c.gmb) * r_fold) / c.gds + r_fold
     u, m = p["pmos_cascode"], p["mirror"]

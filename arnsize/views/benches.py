@@ -39,7 +39,9 @@ class BenchError(Exception):
 
 # One circuit serves every bench, so the benches differ only in their analyses. The servo's
 # low-pass is a noiseless resistor and a capacitor of farads, which keeps the loop open
-# at every ac and noise frequency.
+# at every ac and noise frequency. It senses the output through a unity-gain buffer, because
+# its resistor would otherwise load the output with 1 GOhm and halve the measured gain and
+# output resistance.
 CIRCUIT = f"""\
 .param vcm=0.65
 .param servo_k={SERVO_K}
@@ -52,7 +54,8 @@ vinp inp 0 dc {{vcm}} ac 1
 iout 0 out dc 0 ac 0
 cload out 0 2p
 bservo inn 0 v = {{vcm}} + {SERVO_BOUND_V:g}*tanh({{servo_k}}*(v(lp) - {OUTPUT_V:g}))
-rservo out lp {{servo_r}} noisy=0
+eservo sense 0 out 0 1
+rservo sense lp {{servo_r}} noisy=0
 cservo lp 0 {{servo_c}}
 .nodeset v(inn)={{vcm}} v(out)={OUTPUT_V:g}
 """
