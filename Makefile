@@ -19,7 +19,7 @@ TABLES := build/tables
 TARGET := targets/az1.yaml
 PAIR := az1_input_pair
 
-.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist signoff pytest
+.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist check signoff pytest
 
 BENCHES := op ac noise offset
 
@@ -93,6 +93,19 @@ pair-netlist:
 	grep -q '^.subckt $(PAIR) ' $(BUILD)/$(PAIR).spice
 	echo "xschem: wrote $(BUILD)/$(PAIR).spice"
 
+# The predictions against the schematic's own runs, and the rows that signoff sim misses on it;
+# signoff sim exits 1 when a row is missed, so its log, not its code, tells a crash.
+check:
+	mkdir -p $(BUILD)
+	for bench in $(BENCHES); do \
+		signoff sim signoff/az1.toml $$bench --schematic > $(BUILD)/signoff_sim_$$bench.txt 2>&1; \
+		code=$$?; \
+		if [ $$code -gt 1 ]; then cat $(BUILD)/signoff_sim_$$bench.txt; exit 1; fi; \
+		echo "signoff sim: $$bench exited $$code, log $(BUILD)/signoff_sim_$$bench.txt"; \
+	done
+	$(ARNSIZE) check $(DESIGN)/az1.sizes.yaml --report $(BUILD)/az1.check.txt \
+		--signoff-sim $(foreach bench,$(BENCHES),$(BUILD)/signoff_sim_$(bench).txt)
+
 signoff:
 	signoff run signoff/az1.toml
 
@@ -102,7 +115,7 @@ pytest:
 # every stage, timed
 test:
 	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
-	for stage in tables size views netlists pair pytest signoff; do \
+	for stage in tables size views netlists pair pytest check signoff; do \
 		echo "== stage $$stage"; \
 		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
 		time $(MAKE) --no-print-directory $$stage || exit 1; \

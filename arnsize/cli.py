@@ -8,6 +8,7 @@ from arnsize import kit
 from arnsize import sizes as sizes_module
 from arnsize import target as target_module
 from arnsize.files import read_mapping
+from arnsize.az1.check import CheckError
 from arnsize.tables import TableError
 
 
@@ -53,6 +54,28 @@ def cmd_size(args):
         Path(args.report).write_text(text)
         print(f"arnsize size: wrote {args.report}")
     return 0
+
+
+def cmd_check(args):
+    from arnsize.az1 import check
+
+    sizes = sizes_module.load(args.sizes)
+    if not sizes.complete:
+        raise sizes_module.SizesError(f"{sizes.path}: not every role of {sizes.circuit} is sized")
+    target_path = args.target or sizes.target
+    if not target_path:
+        raise sizes_module.SizesError(f"{sizes.path}: names no target; give one with --target")
+    target = target_module.load(target_path)
+    print(f"arnsize check: {sizes.path} against ngspice, tables {args.tables}, netlist {args.netlist}", flush=True)
+    result, _, _ = check.check(sizes, target, args.tables, args.netlist, args.folder, args.jobs, args.signoff_sim,
+                               progress=lambda line: print(line, flush=True))
+    text = check.text(result, sizes.path)
+    print(text, end="")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+        print(f"arnsize check: wrote {args.report}")
+    return 0 if result.passed else 1
 
 
 def cmd_layout_check(args):
@@ -176,10 +199,22 @@ def build_parser():
     size.add_argument("--report", help="also write the prediction report to this file")
     size.set_defaults(run=cmd_size)
 
-    check = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
-    check.add_argument("gds", help="GDS file of the cell")
-    check.add_argument("--cell", default="az1_input_pair", help="cell to check")
-    check.set_defaults(run=cmd_layout_check)
+    held = commands.add_parser("check", help="hold a sized circuit's predictions to ngspice")
+    held.add_argument("sizes", help="sizes file, such as design/az1/az1.sizes.yaml")
+    held.add_argument("--tables", default="build/tables", help="folder of the tables (default: build/tables)")
+    held.add_argument("--target", help="target file (default: the one the sizes file names)")
+    held.add_argument("--netlist", default="build/az1/az1.spice", help="schematic netlist of the sized circuit")
+    held.add_argument("--folder", default="build/az1/check", help="folder of the runs (default: build/az1/check)")
+    held.add_argument("--jobs", type=int, help="runs at a time (default: the cores this process may use)")
+    held.add_argument("--signoff-sim", nargs="+", metavar="LOG",
+                      help="logs of 'signoff sim CONFIG BENCH --schematic', whose missed rows must match")
+    held.add_argument("--report", help="also write the report to this file")
+    held.set_defaults(run=cmd_check)
+
+    layout = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
+    layout.add_argument("gds", help="GDS file of the cell")
+    layout.add_argument("--cell", default="az1_input_pair", help="cell to check")
+    layout.set_defaults(run=cmd_layout_check)
     return parser
 
 
@@ -187,6 +222,6 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         return args.run(args)
-    except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError) as error:
+    except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError, CheckError) as error:
         print(f"arnsize: {error}", file=sys.stderr)
         return 2

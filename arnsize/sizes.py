@@ -67,6 +67,7 @@ class Sizes:
     pair: Pair
     devices: dict = None
     reference_ua: float = None
+    target: str = None
 
     @property
     def complete(self):
@@ -166,4 +167,7 @@ def load(path):
         reference = float(_number(data, "reference_ua", path))
         if reference <= 0:
             raise SizesError(f"{path}: reference_ua must be above 0")
-    return Sizes(path, circuit, kit, str(data.get("origin", "")), pair, parsed, reference)
+    target = data.get("target")
+    if target is not None and not isinstance(target, str):
+        raise SizesError(f"{path}: target must be a file name, not {target!r}")
+    return Sizes(path, circuit, kit, str(data.get("origin", "")), pair, parsed, reference, target)

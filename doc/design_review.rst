@@ -57,9 +57,10 @@ First round
        1.3 V stay a stretch row at tt.
      - ac bench at ss_hot, vcm 0.3 (``signoff sim``, schematic). Offset bench
        means at vcm 0.3 and 1.0 within 1 mV of each other.
-     - open: in the ``signoff sim signoff/az1.toml BENCH --schematic`` runs of the sizing change (section Schematic runs) the ac bench at ss_hot, vcm 0.3 V held the output at
-       0.9 V (residuals 0.004 mV at inn, 0.0001 mV at out) and gave
-       86.05 dB. The 40-sample offset means, taken from the mean plus and
+     - open: in the ``signoff sim signoff/az1.toml BENCH --schematic`` runs
+       of ``make check`` (section Prediction check runs) the ac bench at
+       ss_hot, vcm 0.3 V held the output at 0.9 V (residuals 0.004 mV at inn,
+       0.0001 mV at out) and gave 91.59 dB. The 40-sample offset means, taken from the mean plus and
        minus 3 sigma that sign-off printed, were 0.060 mV at vcm 0.3 V and
        0.067 mV at 1.0 V. No test under tests/ holds them yet.
    * - 2
@@ -145,7 +146,12 @@ First round
        The folding-node voltage is predicted within 15 mV.
      - Prediction check at three corners. Deterministic offset against a
        400-sample run outside CI, within 10 percent.
-     - open: needs the prediction check and the sized schematic
+     - closed by the prediction check (``make check``, section Prediction
+       check runs): gm, output resistance, UGB and white noise within
+       15 percent, the folding nodes within 7.4 mV and the offset sum within
+       3.6 percent of its second simulation, at three corners and both vcm.
+       The summed sigma at tt was 1.8 and 2.2 percent below a 400-sample run
+       (0.691 against 0.703 mV at vcm 0.3 V, 0.715 against 0.731 mV at 1.0 V).
 
 The first round drew two further consequences, regulated NMOS cascodes where
 plain ones miss 88 dB and a short-cascode fault on those cascodes. Findings 7
@@ -217,7 +223,11 @@ Second round
        passes.
      - ac bench on the patched copy at three corners, then sign-off's faults
        check (``signoff run signoff/az1.toml --only faults``).
-     - open: needs the chosen topology and the short-cascode patch
+     - closed by the ac runs of the patched copy and sign-off's faults check
+       (section Prediction check runs). In this topology the NMOS cascodes set
+       the output resistance. With them at 0.15 um every run was valid and
+       gave 54.0 MOhm at ss_hot, vcm 0.3 V (91.6 at tt, 93.8 at ff_cold),
+       where the clean design gives 891.9 MOhm (1051 and 851.2).
    * - 9
      - A reference current 20 percent high gives 12.0 to 13.2 uA of supply
        current against 12 uA.
@@ -240,11 +250,11 @@ Second round
        are listed in may_fail.
      - ``signoff sim`` of ac and noise on the schematic prints phase margin
        and 1/f corner at three corners, and the DC gain at vcm 0.0 and 1.3.
-     - open: the schematic runs printed phase margin (31.5 to 37.0 deg, a
-       stretch miss) and the 1/f corner (2.7 to 5.0 kHz) at three corners, and
-       the DC gain at vcm 0.0 and 1.3 V (82.19 and 80.90 dB at tt). UGB and
-       phase margin come only from a measure that succeeded, listed in
-       may_fail.
+     - closed by the ``signoff sim`` runs of ac and noise in ``make check``
+       (section Prediction check runs): phase margin 31.5 to 37.0 deg (a
+       stretch miss) and 1/f corner 2.7 to 5.0 kHz at three corners, and DC
+       gain 84.94 and 84.74 dB at vcm 0.0 and 1.3 V (tt). UGB and phase margin
+       come only from a measure that succeeded, listed in may_fail.
    * - 11
      - The datasheet could not be a rebuilt view, because sign-off's
        values.csv does not exist before the run and each run empties
@@ -286,8 +296,10 @@ Second round
      - open: tables are swept at the target's finger widths, and the lookup
        refuses a width that no table holds. The lookup of a 100/4 lvt device of
        10 fingers gave gds within 0.0 percent of an ngspice operating point
-       (gm/ID tables, section Checks against ngspice). The output resistance prediction of the sized AZ1 is
-       still needed.
+       (gm/ID tables, section Checks against ngspice). Closed by the
+       prediction check (section Prediction check runs), whose output
+       resistance prediction lay within +0.2 to +6.0 percent of the ac bench at
+       three corners and both vcm.
    * - 14
      - Pre-layout margins were smaller than the 15 percent prediction
        tolerance. A predicted 88 dB can simulate 85.2 dB (ripple 110 nV), and
@@ -328,6 +340,11 @@ fifteen findings.
 Schematic runs
 --------------
 
+Note that the runs of this section used the ac bench whose servo sensed the
+output through its 1 GOhm resistor, which loaded the output. Their output
+resistance and DC gain read about half of the unloaded figures (section
+Prediction check runs). Their other figures stand.
+
 ``arnsize size targets/az1.yaml`` sized the whole AZ1, ``arnsize views`` wrote its
 schematic and benches, and ``signoff sim signoff/az1.toml BENCH --schematic``
 ran each bench at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, with 40
@@ -340,6 +357,68 @@ mismatch, read back as 3.4979 mV with 0.117 mV left at the output, and each
 bench's servo brought a perturbed output back to 0.9 V in a transient, while a
 copy with the servo's sign reversed ran to 1.80 V. None of these findings is
 closed yet.
+
+Prediction check runs
+---------------------
+
+``make check`` runs ``signoff sim signoff/az1.toml BENCH --schematic`` for the
+four benches and then ``arnsize check design/az1/az1.sizes.yaml``, whose eight
+decks hold the prediction to ngspice at every corner and input level (user
+guide, page Sizing AZ1). In its run of 2026-12-22 all 324 comparisons were
+within tolerance and the predicted miss list (phase margin, a stretch row,
+at every corner and level) equalled both the check's own and sign-off's. The
+ac bench now senses the output through a unity-gain buffer before the servo's
+resistor. tests/test_benches.py holds it to a transconductor of 50 uS into
+2 GOhm (2000 MOhm and 100 dB read back within 0.1 percent), where the old bench
+read 666.7 MOhm.
+
+A 400-sample offset run at tt (``signoff sim signoff/az1.toml offset
+--schematic --samples 400``, outside CI) gave sigma 0.703 and 0.731 mV and means
+of 0.007 and 0.010 mV at vcm 0.3 and 1.0 V.
+
+The short-cascode patch was run on a copy with ``signoff sim signoff/az1.toml
+ac --schematic`` at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vcm
+     - Clean, MOhm
+     - NMOS cascodes at 0.15 um, MOhm
+     - PMOS cascodes at 0.15 um, MOhm
+   * - tt, 0.3 V
+     - 1051.2
+     - 91.6
+     - 319.4
+   * - tt, 1.0 V
+     - 1107.4
+     - 105.9
+     - 308.2
+   * - ss_hot, 0.3 V
+     - 891.9
+     - 54.0
+     - 83.9
+   * - ss_hot, 1.0 V
+     - 1282.2
+     - 128.3
+     - 83.1
+   * - ff_cold, 0.3 V
+     - 851.2
+     - 93.8
+     - 232.6
+   * - ff_cold, 1.0 V
+     - 861.8
+     - 101.1
+     - 222.9
+
+Every run was valid (residuals at most 0.21 mV at inn and 0.007 mV at out).
+Splitting the clean output resistance by the current of each side gave 1.15 to
+1.86 GOhm on the NMOS side and 2.35 to 4.0 GOhm on the PMOS side (12.7 to
+28 GOhm with the mirror gate held), so the NMOS cascodes set it and carry the
+fault. A PMOS cascode at 0.15 um also misses the row at ss_hot. In
+``signoff run signoff/az1.toml`` the faults check caught short_cascode by
+spec:output_resistance/schematic (54.0 MOhm at ss_hot, vcm 0.3 V) and
+swapped_table_axes by the prediction check ("outside their tolerance").
 
 How a finding is closed
 -----------------------

@@ -83,9 +83,24 @@ def _unit(tables, sizes, current):
     return gate, drop
 
 
-def _stack_length(device):
-    """A series stack of equal fingers with one gate acts as one finger of the summed length."""
-    return device.length_um * device.series
+def _stack(table, device, current, drop, what):
+    """Gate of a diode-connected stack of equal fingers in series, above a source at drop; the lower
+    fingers sit in triode, each at the drain voltage that carries the current."""
+    length = device.length_um
+
+    def gate_from(gate):
+        source = drop
+        for _ in range(device.series - 1):
+            def error(vds):
+                return math.log(table.value("id", length, gate - source, vds, source) / current)
+            low, high = table.vds[0], gate - source
+            if high <= low or error(low) > 0 or error(high) < 0:
+                raise TableError(f"{what}: a lower finger cannot carry {current:.3g} A at a gate of {gate:.3f} V")
+            source += brentq(error, low, high, xtol=1e-7)
+        return source + _diode(table, length, current, source, what)
+
+    start = drop + _diode(table, length * device.series, current, drop, what)
+    return _settle(gate_from, start, what) if device.series > 1 else start
 
 
 def solve(sizes, tables, condition, output_v):
@@ -106,9 +121,9 @@ def solve(sizes, tables, condition, output_v):
     tail = devices["tail"]
     nodes["pbias"] = vdd - _diode(tables(tail), tail.length_um, unit, 0.0, "pbias diode")
     pcas = devices["pcas_bias"]
-    nodes["pcas"] = vdd - _diode(tables(pcas), _stack_length(pcas), unit, 0.0, "pcas diode")
+    nodes["pcas"] = vdd - _stack(tables(pcas), pcas, unit, 0.0, "pcas diode")
     ncas = devices["ncas_bias"]
-    nodes["ncas"] = drop + _diode(tables(ncas), _stack_length(ncas), unit, drop, "ncas diode")
+    nodes["ncas"] = _stack(tables(ncas), ncas, unit, drop, "ncas diode")
 
     # folding nodes under the nmos cascodes
     cascode = devices["nmos_cascode"]
@@ -156,6 +171,23 @@ def _point(tables, device, fingers, vgs, vds, vsb):
     return dataclasses.replace(point, vds=vds)
 
 
+def bias_points(sizes, tables, nodes):
+    """Operating points of the bias fingers, keyed apart from the signal roles; a series stack is left out."""
+    devices, vdd = sizes.devices, nodes["vdd"]
+    sink, degeneration, tail, pcas = (devices["sink"], devices["degeneration"], devices["tail"],
+                                      devices["pcas_bias"])
+    drop, gate = nodes["rref"], nodes["ibias"]
+    points = {}
+    for key, drain in (("bias_reference_sink", "ibias"), ("bias_pbias_sink", "pbias"), ("bias_pcas_sink", "pcas")):
+        points[key] = _point(tables, sink, 1, gate - drop, nodes[drain] - drop, drop)
+    points["bias_degeneration"] = _triode(tables(degeneration), degeneration, 1, gate, drop)
+    points["bias_pbias_diode"] = _point(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["pbias"], 0.0)
+    points["bias_ncas_source"] = _point(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["ncas"], 0.0)
+    if pcas.series == 1:
+        points["bias_pcas_diode"] = _point(tables, pcas, 1, vdd - nodes["pcas"], vdd - nodes["pcas"], 0.0)
+    return points
+
+
 def worst_headroom(points, role):
     """Least drain-source voltage above saturation among a role's operating points (both sides of a pair)."""
     sides = [key for key in points if key == role or key.startswith(role + "_")]
@@ -188,6 +220,7 @@ def predict(sizes, tables, condition, output_v, load_f):
     p["mirror"] = _point(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xb"], 0.0)
     p["mirror_diode_side"] = _point(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xa"], 0.0)
     p["tail"] = _point(tables, tail, tail.fingers, vdd - n["pbias"], vdd - n["tail"], 0.0)
+    p.update(bias_points(sizes, tables, n))
     result.points = p
 
     # headroom by role, the worse side of each

@@ -9,7 +9,7 @@ Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices 
 | Command | What it does |
 | --- | --- |
 | `make az1` | runs the main job on the committed target: builds the gm/ID tables of targets/az1.yaml under build/tables/, sizes AZ1 into design/az1/az1.sizes.yaml, writes the views into design/az1/, then builds the netlists of the cell and its benches and the pair's GDS, LVS netlist and LEF under build/az1/ |
-| `make test` | rebuilds the tables, the sizes and every view under build/, runs the tests, then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
+| `make test` | rebuilds the tables, the sizes and every view under build/, runs the tests and the prediction check (`make check`), then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
 
 `.ci/run` installs the packages that these commands use and calls `make test`.
 
@@ -25,6 +25,8 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Mag
 
 `arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role and the miss list. The user guide's page Sizing AZ1 describes the circuit, the target file and the prediction, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`.
 
+`arnsize check design/az1/az1.sizes.yaml` holds the prediction to ngspice with one deck for each corner and input level: gm of every device, output resistance, UGB and white noise within 15 percent, the folding node within 15 mV, the offset sum within 15 percent of a second simulation from 1 mV gate sources, and the predicted miss list equal to the simulated one. `--signoff-sim` adds the logs of `signoff sim`, whose missed rows must match too. It ends with `arnsize check: PASS` or `FAIL`.
+
 | Port | Direction | Function |
 | --- | --- | --- |
 | vdd | supply | 1.8 V nominal |
@@ -37,9 +39,9 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Mag
 | Row | Limit | Schematic, worst of tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V |
 | --- | --- | --- |
 | Supply current | at most 12 uA | 9.57 uA |
-| DC gain | at least 75 dB | 86.05 dB |
-| Output resistance | at least 150 MOhm | 459.8 MOhm |
-| Integrator ripple | at most 100 nV | 99.63 nV |
+| DC gain | at least 75 dB | 91.59 dB |
+| Output resistance | at least 150 MOhm | 851.1 MOhm |
+| Integrator ripple | at most 100 nV | 52.66 nV |
 | White noise at 100 kHz | at most 50 nV/rtHz | 45.69 nV/rtHz |
 | UGB into 2 pF | at least 2 MHz | 3.23 MHz |
 | Offset, mean and 3 sigma of 40 samples at tt | within 4 mV | 2.38 mV |
@@ -50,7 +52,8 @@ These are schematic figures from the runs named on that page. No row is judged a
 | View | State |
 | --- | --- |
 | Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
-| Schematic simulation | every binding row met at three corners; the gate before layout missed (gain, noise) |
+| Schematic simulation | every binding row met at three corners; the gate before layout missed for noise |
+| Prediction check | gm, output resistance, UGB and white noise within 15 percent of ngspice, folding node within 15 mV, offset sum within 15 percent, miss lists equal |
 | Layout, DRC, LVS, extraction | not started for the whole OTA; the input pair alone is drawn |
 
 ## The input pair
