@@ -154,7 +154,7 @@ def test_deck_holds_noise_before_ac_and_a_source_alter_for_each_side():
 
 def test_simulated_figures_of_a_committed_log():
     text, _ = check.gate_sources(netlist_text())
-    found = check.simulated(check.parse((FIXTURES / "ngspice_tt_vcm0.3.log").read_text()), LEVEL,
+    found = check.simulated(check.parse((FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()), LEVEL,
                             check.instance_names(text))
     print(found.figures)
     assert found.figures["ac.rout_mohm"] == pytest.approx(1051.2, rel=1e-3)
@@ -166,7 +166,7 @@ def test_simulated_figures_of_a_committed_log():
 @pytest.mark.parametrize("name", ["white_nv", "node_fn", "gm_mla", "vos_mnb_mv", "probe_xmpa1_vds", "vos_base_mv"])
 def test_log_missing_a_figure_fails(name):
     text, _ = check.gate_sources(netlist_text())
-    lines = [line for line in (FIXTURES / "ngspice_tt_vcm0.3.log").read_text().splitlines()
+    lines = [line for line in (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text().splitlines()
              if not line.startswith(f"{name} ")]
     with pytest.raises(CheckError, match=f"printed no {name}"):
         check.simulated(check.parse("\n".join(lines)), LEVEL, check.instance_names(text))
@@ -174,7 +174,7 @@ def test_log_missing_a_figure_fails(name):
 
 def test_servo_that_leaves_the_output_off_fails():
     text, _ = check.gate_sources(netlist_text())
-    log = (FIXTURES / "ngspice_tt_vcm0.3.log").read_text()
+    log = (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()
     log = "\n".join("out_msa_mv = 1.2" if line.startswith("out_msa_mv ") else line for line in log.splitlines())
     with pytest.raises(CheckError, match="servo left 1.2 mV"):
         check.simulated(check.parse(log), LEVEL, check.instance_names(text))
