@@ -541,7 +541,7 @@ def test_dc_gain_against_gm_times_rout(corner_runs):
     assert gain == pytest.approx(hand, rel=HAND_TOLERANCE)
 
 
-# bench figures of a stand-in whose figures are known by hand
+# bench figures of a stand-in whose figures have a closed form
 
 TRANSCONDUCTOR = ROOT / "tests" / "cases" / "benches" / "transconductor.spice"
 TRANSCONDUCTOR_GM = 50e-6
