@@ -239,3 +239,12 @@ def test_run_without_ngspice_fails(monkeypatch, tmp_path):
     text, _ = check.gate_sources(netlist_text())
     with pytest.raises(CheckError, match="ngspice is not on PATH"):
         check.run(LEVEL, text, tmp_path / "az1.spice", tmp_path / "run")
+
+
+def test_gain_that_never_crosses_leaves_ugb_out():
+    text, _ = check.gate_sources(netlist_text())
+    lines = [line for line in (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text().splitlines()
+             if not line.startswith(("ugb_mhz ", "phase_margin_deg "))]
+    found = check.simulated(check.parse("\n".join(lines)), LEVEL, check.instance_names(text))
+    assert "ac.ugb_mhz" not in found.figures and "ac.phase_margin_deg" not in found.figures
+    assert "ac.dc_gain_db" in found.figures

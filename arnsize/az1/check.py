@@ -33,6 +33,8 @@ GM_POINTS = {
 # both sides of every matched pair, each with a gate source for the offset sensitivity
 MATCHED = ("MPA", "MPB", "MSA", "MSB", "MDA", "MDB", "MNA", "MNB", "MQA", "MQB", "MLA", "MLB")
 FOLD_NODES = ("fn", "fp")
+# printed only where the gain crosses 0 dB
+UNCROSSED = ("ugb_mhz", "phase_margin_deg")
 NODES = ("fn", "fp", "ibias", "pbias", "pcas", "ncas", "d1", "tail")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INSTANCE = re.compile(r"^X(M[A-Z]+)(\d+)(S\d+)?$")
@@ -221,12 +223,10 @@ def simulated(found, level, names):
         return found[name]
 
     result = Simulated()
-    result.figures = {f"{bench}.{name}": take(name) for bench in ("op", "ac", "noise")
-                      for name in benches.FIGURES[bench] if not (bench == "ac" and name in ("ugb_mhz",
-                                                                                                "phase_margin_deg"))}
-    for name in ("ugb_mhz", "phase_margin_deg"):
-        if name in found:
-            result.figures[f"ac.{name}"] = found[name]
+    for bench in ("op", "ac", "noise"):
+        for name in benches.FIGURES[bench]:
+            if name in found or name not in UNCROSSED:
+                result.figures[f"{bench}.{name}"] = take(name)
     result.nodes = {node: take(f"node_{node}") for node in NODES}
     result.gm = {group: take(f"gm_{group.lower()}") for group in GM_POINTS}
     for name, _ in probes(names):
