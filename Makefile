@@ -19,7 +19,7 @@ TABLES := build/tables
 TARGET := targets/az1.yaml
 PAIR := az1_input_pair
 
-.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist check signoff pytest
+.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist check signoff pytest noise-model
 
 BENCHES := op ac noise offset
 
@@ -109,13 +109,17 @@ check:
 signoff:
 	signoff run signoff/az1.toml
 
+# the buffer's noise model beside the paper's figures, with its plot
+noise-model:
+	$(ARNSIZE) noise-model --table --plot build/noise_model/duty.png
+
 pytest:
 	$(PYTHON) -m pytest -q
 
 # every stage, timed
 test:
 	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
-	for stage in tables size views netlists pair pytest check signoff; do \
+	for stage in tables size views netlists pair noise-model pytest check signoff; do \
 		echo "== stage $$stage"; \
 		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
 		time $(MAKE) --no-print-directory $$stage || exit 1; \

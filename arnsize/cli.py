@@ -1,6 +1,7 @@
 """arnsize command line"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from arnsize import sizes as sizes_module
 from arnsize import target as target_module
 from arnsize.files import read_mapping
 from arnsize.az1.check import CheckError
+from arnsize.noise.model import NoiseModelError
 from arnsize.tables import TableError
 
 
@@ -82,6 +84,46 @@ def cmd_layout_check(args):
     from arnsize import layout_check
 
     return layout_check.main(args)
+
+
+def cmd_noise_model(args):
+    from arnsize.noise import bounds, model, table
+
+    def say(line):
+        print(line, flush=True)
+
+    # the paper's table and its plot
+    if args.table:
+        results = table.run(args.seed if args.seed is not None else 1, args.periods, args.loop_speed, say)
+        print(table.text(results), end="")
+        print(f"arnsize noise-model: wrote {table.plot(results, args.plot)}")
+        return 0
+
+    # every bound of the hand calculation
+    if args.check:
+        found = bounds.bounds(args.seed if args.seed is not None else 1, args.periods, say)
+        for bound in found:
+            print(f"bound {bound.key}: {'met' if bound.met else 'MISSED'}: {bound.text}")
+        missed = [bound.key for bound in found if not bound.met]
+        print(f"arnsize noise-model: {len(found) - len(missed)} of {len(found)} bounds met"
+              + (f"; missed: {', '.join(missed)}" if missed else ""))
+        return 1 if missed else 0
+
+    # one run
+    absent = [option for option, value in (("--mode", args.mode), ("--duty", args.duty), ("--en", args.en),
+                                           ("--seed", args.seed)) if value is None]
+    if absent:
+        raise NoiseModelError(f"one run needs {', '.join(absent)} (or give --table or --check)")
+    if not (math.isfinite(args.en) and args.en > 0):
+        raise NoiseModelError(f"--en {args.en!r} must be a noise density above 0 nV/rtHz")
+    en_buf = args.en if args.en_buf is None else args.en_buf
+    setting = model.Setting(args.mode, args.duty, args.en, en_buf, args.loop_speed, args.periods, args.seed)
+    result = model.run(setting, say)
+    low, high = result.band_hz
+    print(f"noise-model: band {low:.4g} to {high:.4g} Hz, {result.bins} bins, {result.segments} segments")
+    print(f"density_nv = {result.density_nv:.4f}")
+    print(f"ratio = {result.ratio:.4f}")
+    return 0
 
 
 def cmd_tables(args):
@@ -211,6 +253,24 @@ def build_parser():
     held.add_argument("--report", help="also write the report to this file")
     held.set_defaults(run=cmd_check)
 
+    from arnsize.noise import model as noise_model
+
+    noise = commands.add_parser("noise-model", help="sampled-noise model of the auto-zero stabilized buffer")
+    noise.add_argument("--mode", choices=noise_model.MODES, help="plain auto-zeroing, chopped, or chopped with phase 3")
+    noise.add_argument("--duty", type=float, help="phase 1 duty cycle, between 0 and 1")
+    noise.add_argument("--en", type=float, help="AZ1's white noise density in nV/rtHz")
+    noise.add_argument("--en-buf", type=float, help="BUF's white noise density in nV/rtHz (default: --en)")
+    noise.add_argument("--loop-speed", type=float, default=noise_model.DEFAULT_LOOP_SPEED,
+                       help=f"fraction of the error each loop corrects a period (default: {noise_model.DEFAULT_LOOP_SPEED})")
+    noise.add_argument("--seed", type=int, help="seed of the noise (default with --table and --check: 1)")
+    noise.add_argument("--periods", type=int, default=noise_model.DEFAULT_PERIODS,
+                       help=f"auto-zero periods to simulate (default: {noise_model.DEFAULT_PERIODS})")
+    noise.add_argument("--plot", default="build/noise_model/duty.png", help="plot written with --table")
+    task = noise.add_mutually_exclusive_group()
+    task.add_argument("--table", action="store_true", help="the model beside the paper's measured densities")
+    task.add_argument("--check", action="store_true", help="hold the model to its limit ratios")
+    noise.set_defaults(run=cmd_noise_model)
+
     layout = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
     layout.add_argument("gds", help="GDS file of the cell")
     layout.add_argument("--cell", default="az1_input_pair", help="cell to check")
@@ -222,6 +282,7 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         return args.run(args)
-    except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError, CheckError) as error:
+    except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError, CheckError,
+            NoiseModelError) as error:
         print(f"arnsize: {error}", file=sys.stderr)
         return 2

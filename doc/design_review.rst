@@ -4,8 +4,10 @@ Design review
 AZ1 and its tool were reviewed before any part of them was built, by reviewers who
 had no part in the architecture. Each reviewer hunted one kind of failure
 (ordinary operation, limits with errors and mode changes, or budgets). This
-document keeps the review's fifteen findings together with the state of each.
-A finding is closed only by a named run whose output is summarised here.
+document keeps the review's findings together with the state of each: the
+fifteen findings of the first two rounds, and findings 16 to 20 of the third
+round, which read the noise model. A finding is closed only by a named run
+whose output is summarised here.
 
 The figures in the failing cases come from the review's own ngspice runs of the
 planned devices, or from reading the architecture against sign-off's documented
@@ -324,6 +326,102 @@ Second round
        until the gain falls below 75 dB. The range top is recorded in the
        pending row.
      - open: needs the sized schematic and the crossing runs
+
+Third round: the noise model
+----------------------------
+
+One reviewer of ordinary operation, limits and budgets read the noise model
+of Architecture (section Noise model) against the paper and ran small
+period-level simulations. The review found the hand calculation right (5, 3
+and (2 - d)/d en^2). The tests named below are in tests/test_noise_model.py,
+and their figures come from ``python3 -m pytest tests/test_noise_model.py``
+in ``make test`` on 2026-12-23, whose seeds and period counts are fixed, and
+from ``arnsize noise-model --check`` (user guide, page Noise model of the
+stabilized buffer), which runs the same settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 16
+     - The duty-cycle test asked only for a 75 percent value nearer sqrt(2)
+       than sqrt(3), so a model giving 1.0 en, or 0, would pass. The faithful
+       model crosses sqrt(2) en at d = 2/3 and gives 1.29 en at 75 percent,
+       9 percent below sqrt(2) en and 10.5 percent below the paper's 1.44 en.
+     - serious
+     - The trend is held two-sided: a fall at every step, no point below
+       0.95 sqrt(2) en from 50 to 75 percent, and the 75 percent value
+       between 1.343 and 1.573 en. The miss stands in signoff/pending until a
+       model with phase 2 settling meets it.
+     - ``test_duty_sweep_meets_the_two_sided_trend`` (an expected failure,
+       listed), ``test_duty_sweep_follows_the_hand_calculation_and_its_miss_is_listed``,
+       the trend check's own tests, and the sweep printed beside the paper's
+       20 nV/rtHz and the per-phase power average by ``arnsize noise-model
+       --table``.
+     - open: the sweep gave 1.7249, 1.4771, 1.4084 and 1.2859 en at 50, 62.5,
+       66.7 and 75 percent (chop-phi3, k = 0.7, seed 1). It falls and
+       follows (2 - d)/d within 0.5 percent, and misses the end, 1.2859 en
+       against at least 1.3435 en. Row arnsize:noise_model:duty_trend.
+   * - 17
+     - With the estimator band below fAZ/20, a loop speed of 0.1 reads 1.49 en
+       for plain auto-zeroing (-33 percent) and 1.32 en with chopping and
+       phase 3, because the loop's bandwidth (about 0.017 fAZ) lies inside
+       the band.
+     - serious
+     - The band's upper edge is at most k fAZ/20, with enough periods to
+       resolve it, and the model steps once a period.
+     - ``test_limit_ratio_at_each_loop_speed`` at k = 0.1, 0.3 and 1, and
+       ``test_band_bias_of_plain_auto_zero_from_its_transfer_functions``.
+     - closed by the test run: with the edge at k fAZ/40, plain auto-zeroing
+       gave 2.2166, 2.2154 and 2.2320 en against 2.2361 en (-0.87 to
+       -0.18 percent), and chop-phi3 1.7501, 1.7268 and 1.7324 en against
+       1.7321 en (-0.30 to +1.04 percent). The transfer functions put the
+       band's own bias at -0.456 percent at k = 0.1.
+   * - 18
+     - Chopping without phase 3 depends on the loop speed,
+       (3 + 2k^2/(2 - k)^2) en^2. It is exactly sqrt(5) en at k = 1 and moves
+       22 percent from k = 0.1 to 1, so a loop-speed check on it must fail.
+     - serious
+     - The loop-speed check covers plain auto-zeroing and chop-phi3 only.
+       Chopping without phase 3 is held to its formula at k = 0.7 (1.892 en).
+     - ``test_chop_without_phase_3_follows_its_formula_at_k_07``
+     - closed by the test run: 1.8873 en against 1.8921 en (-0.25 percent).
+   * - 19
+     - A model that returns en sqrt((2 - d)/d) plus a little noise passes
+       every ratio test, and en = 31/sqrt(5) makes the first row of the
+       paper's table agree by construction.
+     - serious
+     - Separate densities enA and enB. The table says that its first row
+       agrees by construction.
+     - ``test_buffer_without_noise_leaves_az1_alone``,
+       ``test_az1_without_noise_leaves_the_buffer_alone``,
+       ``test_same_seed_repeats_and_another_differs``, and the period-by-period
+       comparisons with the hand calculation and with a second model stepped
+       in plain floats.
+     - closed by the test run: with enB = 0, 1.9943 enA (plain) and
+       1.4100 enA (chop-phi3) against 2.0 and 1.4142; with enA = 0, 1.0007
+       and 1.0005 enB against 1.0. The same seed gave the same sequence and
+       seed 8 a different one. ``arnsize noise-model --table`` prints that
+       its first row agrees by construction.
+   * - 20
+     - With chopping, a residue of the chopped EF term in the band grows as
+       1/(1 - d), 2 to 5 percent above the hand calculation at 62.5 to
+       87.5 percent, so the 5 percent test at 62.5 percent passes or fails on
+       the seed.
+     - moderate
+     - The narrower band of finding 17, or an average over each chopping
+       period before the estimate. The remaining bias is stated.
+     - ``test_chop_phi3_at_62_5_percent_on_three_seeds``
+     - closed by the test run: the model averages over each chopping period
+       and gave 1.4771, 1.4789 and 1.4808 en against 1.4832 en on seeds 1, 2
+       and 3 (-0.41 to -0.16 percent). That spread is the remaining bias
+       with the seed's scatter.
 
 Runs made so far
 ----------------

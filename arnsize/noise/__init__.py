@@ -1,0 +1,1 @@
+"""Sampled-noise model of the auto-zero stabilized buffer"""

@@ -9,13 +9,13 @@ Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices 
 | Command | What it does |
 | --- | --- |
 | `make az1` | runs the main job on the committed target: builds the gm/ID tables of targets/az1.yaml under build/tables/, sizes AZ1 into design/az1/az1.sizes.yaml, writes the views into design/az1/, then builds the netlists of the cell and its benches and the pair's GDS, LVS netlist and LEF under build/az1/ |
-| `make test` | rebuilds the tables, the sizes and every view under build/, runs the tests and the prediction check (`make check`), then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
+| `make test` | rebuilds the tables, the sizes and every view under build/, prints the noise model's table (`make noise-model`), runs the tests and the prediction check (`make check`), then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
 
 `.ci/run` installs the packages that these commands use and calls `make test`.
 
 ## Tools
 
-The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy and SciPy, Magic 8.3, xschem 3.4, Netgen, ngspice 45 and KLayout's Python module, and the sign-off command `signoff`. The project does not carry its own sign-off: `signoff` judges DRC, LVS, extraction, the LEF abstract, the specification rows, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet.
+The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Matplotlib, Magic 8.3, xschem 3.4, Netgen, ngspice 45 and KLayout's Python module, and the sign-off command `signoff`. The project does not carry its own sign-off: `signoff` judges DRC, LVS, extraction, the LEF abstract, the specification rows, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet.
 
 ## gm/ID tables
 
@@ -55,6 +55,10 @@ These are schematic figures from the runs named on that page. No row is judged a
 | Schematic simulation | every binding row met at three corners; the gate before layout missed for noise |
 | Prediction check | gm, output resistance, UGB and white noise within 15 percent of ngspice, folding node within 15 mV, offset sum within 15 percent, miss lists equal |
 | Layout, DRC, LVS, extraction | not started for the whole OTA; the input pair alone is drawn |
+
+## Noise model of the buffer
+
+`arnsize noise-model --mode az|chop|chop-phi3 --duty D --en NV [--en-buf NV] [--loop-speed K] --seed S` steps the two auto-zero loops of the stabilized buffer once a period, with AZ1's white noise density `--en` and BUF's `--en-buf`, and prints the low-frequency density at the buffer's output (`density_nv`) and its ratio to `--en`. `--table` prints plain auto-zeroing, the chopped loop and the chopped loop with phase 3 beside the paper's measured 31, 25 and 20 nV/rtHz and writes build/noise_model/duty.png. `--check` holds the model to the ratios of its hand calculation (sqrt(5) and sqrt(3) within 5 percent at loop speeds 0.1, 0.3 and 1, chopping without phase 3 at 1.892 at a loop speed of 0.7) and to the duty-cycle trend. The model meets every ratio and misses the trend, with 1.29 en at 75 percent duty against at least 1.343 en, which signoff/pending lists. The user guide's page Noise model of the stabilized buffer gives the table and the bounds.
 
 ## The input pair
 
