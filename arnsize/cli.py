@@ -92,16 +92,27 @@ def cmd_noise_model(args):
     def say(line):
         print(line, flush=True)
 
+    # refuse options that the task would ignore
+    given = {"--mode": args.mode, "--duty": args.duty, "--en": args.en, "--en-buf": args.en_buf,
+             "--loop-speed": args.loop_speed, "--plot": args.plot}
+    task = "--table" if args.table else "--check" if args.check else "one run"
+    takes = {"--table": ("--loop-speed", "--plot"), "--check": (), "one run": tuple(given)[:5]}[task]
+    extra = [option for option, value in given.items() if value is not None and option not in takes]
+    if extra:
+        raise NoiseModelError(f"{task} takes no {', '.join(extra)}")
+    loop_speed = model.DEFAULT_LOOP_SPEED if args.loop_speed is None else args.loop_speed
+    seed = 1 if args.seed is None and (args.table or args.check) else args.seed
+
     # the paper's table and its plot
     if args.table:
-        results = table.run(args.seed if args.seed is not None else 1, args.periods, args.loop_speed, say)
+        results = table.run(seed, args.periods, loop_speed, say)
         print(table.text(results), end="")
-        print(f"arnsize noise-model: wrote {table.plot(results, args.plot)}")
+        print(f"arnsize noise-model: wrote {table.plot(results, args.plot or 'build/noise_model/duty.png')}")
         return 0
 
     # every bound of the hand calculation
     if args.check:
-        found = bounds.bounds(args.seed if args.seed is not None else 1, args.periods, say)
+        found = bounds.bounds(seed, args.periods, say)
         for bound in found:
             print(f"bound {bound.key}: {'met' if bound.met else 'MISSED'}: {bound.text}")
         missed = [bound.key for bound in found if not bound.met]
@@ -117,7 +128,7 @@ def cmd_noise_model(args):
     if not (math.isfinite(args.en) and args.en > 0):
         raise NoiseModelError(f"--en {args.en!r} must be a noise density above 0 nV/rtHz")
     en_buf = args.en if args.en_buf is None else args.en_buf
-    setting = model.Setting(args.mode, args.duty, args.en, en_buf, args.loop_speed, args.periods, args.seed)
+    setting = model.Setting(args.mode, args.duty, args.en, en_buf, loop_speed, args.periods, seed)
     result = model.run(setting, say)
     low, high = result.band_hz
     print(f"noise-model: band {low:.4g} to {high:.4g} Hz, {result.bins} bins, {result.segments} segments")
@@ -260,12 +271,12 @@ def build_parser():
     noise.add_argument("--duty", type=float, help="phase 1 duty cycle, between 0 and 1")
     noise.add_argument("--en", type=float, help="AZ1's white noise density in nV/rtHz")
     noise.add_argument("--en-buf", type=float, help="BUF's white noise density in nV/rtHz (default: --en)")
-    noise.add_argument("--loop-speed", type=float, default=noise_model.DEFAULT_LOOP_SPEED,
+    noise.add_argument("--loop-speed", type=float,
                        help=f"fraction of the error each loop corrects a period (default: {noise_model.DEFAULT_LOOP_SPEED})")
     noise.add_argument("--seed", type=int, help="seed of the noise (default with --table and --check: 1)")
     noise.add_argument("--periods", type=int, default=noise_model.DEFAULT_PERIODS,
                        help=f"auto-zero periods to simulate (default: {noise_model.DEFAULT_PERIODS})")
-    noise.add_argument("--plot", default="build/noise_model/duty.png", help="plot written with --table")
+    noise.add_argument("--plot", help="plot written with --table (default: build/noise_model/duty.png)")
     task = noise.add_mutually_exclusive_group()
     task.add_argument("--table", action="store_true", help="the model beside the paper's measured densities")
     task.add_argument("--check", action="store_true", help="hold the model to its limit ratios")

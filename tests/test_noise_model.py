@@ -349,6 +349,18 @@ def test_garbled_option_stops(capsys, argv):
     assert stop.value.code == 2
 
 
+@pytest.mark.parametrize("argv, message", [
+    (["noise-model", "--table", "--mode", "az"], "--table takes no --mode"),
+    (["noise-model", "--check", "--loop-speed", "0.3"], "--check takes no --loop-speed"),
+    (["noise-model", "--mode", "az", "--duty", "0.5", "--en", "3", "--seed", "1", "--plot", "duty.png"],
+     "one run takes no --plot"),
+])
+def test_option_that_the_task_would_ignore_stops(capsys, argv, message):
+    code, _, err = run_cli(capsys, argv)
+    assert code == 2
+    assert message in err
+
+
 def test_one_run_needs_its_options(capsys):
     code, _, err = run_cli(capsys, ["noise-model", "--mode", "az", "--duty", "0.5", "--en", "10"])
     assert code == 2

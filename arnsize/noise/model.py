@@ -1,6 +1,7 @@
 """Sampled-noise model of the auto-zero stabilized buffer"""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -87,12 +88,16 @@ def check(setting):
         raise NoiseModelError("AZ1 and BUF noise densities are both 0")
     if not (math.isfinite(setting.loop_speed) and 0 < setting.loop_speed <= 1):
         raise NoiseModelError(f"loop speed {setting.loop_speed!r} must lie in (0, 1]")
-    if isinstance(setting.seed, bool) or not isinstance(setting.seed, int) or setting.seed < 0:
+    if not _whole(setting.seed) or setting.seed < 0:
         raise NoiseModelError(f"seed {setting.seed!r} must be a whole number, 0 or more")
     needed = min_periods(setting)
-    if isinstance(setting.periods, bool) or not isinstance(setting.periods, int) or setting.periods < needed:
+    if not _whole(setting.periods) or setting.periods < needed:
         raise NoiseModelError(f"{setting.periods!r} periods are too few for the band of {setting.label}: "
                               f"at least {needed} are needed")
+
+
+def _whole(value):
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
 
 
 def sample_rate_hz(setting):
@@ -144,22 +149,22 @@ def correct(drive, loop_speed, start):
 
 
 def step(setting, noise, nodes, first):
-    """BUF's error averaged over each period of one block, periods first, first + 1, ..."""
+    """BUF's error averaged over each period of one block, whose first period has the index first."""
     count = len(noise.a1)
     index = first + np.arange(count)
 
-    # choppers invert AZ1's contribution to GH every period
+    # invert AZ1's contribution to GH every period when chopped
     sign = np.where(index % 2 == 0, 1.0, -1.0) if setting.chopped else np.ones(count)
 
-    # second loop: AZ1 auto-zeroed on EF in phase 2; phase 3 holds EF through a chopping period
+    # step EF in phase 2, except where phase 3 holds it through a chopping period
     updated = index % 2 == 1 if setting.mode == "chop-phi3" else np.ones(count, dtype=bool)
     ef_after, nodes.ef = _ef_steps(noise.a2[updated], setting.loop_speed, nodes.ef)
     ef_seen = ef_after[np.cumsum(updated) - updated]
 
-    # first loop: in phase 1 AZ1 senses BUF's error, and GH moves to cancel what it sees
+    # step GH in phase 1 from what AZ1 sees
     gh, nodes.gh = correct(noise.b1 + sign * (noise.a1 + ef_seen), setting.loop_speed, nodes.gh)
 
-    # BUF's error in phase 1, then with GH held in phase 2 or 3
+    # weigh BUF's error in phase 1 and with GH held after it
     error1 = noise.b1 + gh
     error2 = noise.b2 + gh
     return setting.duty * error1 + (1 - setting.duty) * error2
