@@ -105,9 +105,12 @@ def cmd_noise_model(args):
 
     # the paper's table and its plot
     if args.table:
+        plot = Path(args.plot or "build/noise_model/duty.png")
+        if plot.suffix != ".png" or plot.is_dir():
+            raise NoiseModelError(f"--plot {plot} must name a .png file")
         results = table.run(seed, args.periods, loop_speed, say)
         print(table.text(results), end="")
-        print(f"arnsize noise-model: wrote {table.plot(results, args.plot or 'build/noise_model/duty.png')}")
+        print(f"arnsize noise-model: wrote {table.plot(results, plot)}")
         return 0
 
     # every bound of the hand calculation

@@ -92,8 +92,10 @@ band, the density and its ratio to en (``--en``, which is enA)::
 A setting that the model cannot run stops with exit code 2 and a message that
 names the value: a density that is not a finite number, zero or negative, a
 duty cycle of 0, 1 or outside, a loop speed outside (0, 1], a negative seed,
-or fewer periods than the band needs. An unknown mode or an option that does
-not parse stops in the same way.
+fewer periods than the band needs, an odd period count for a chopped mode, a
+density so large that the estimate overflows, or a plot that is not a .png
+file or cannot be written. An unknown mode, an option that does not parse, or
+an option that the chosen task would ignore stops in the same way.
 
 The model beside the paper
 --------------------------

@@ -202,6 +202,31 @@ def test_band_bias_of_plain_auto_zero_from_its_transfer_functions(loop_speed, lo
     assert low < bias < 0
 
 
+def test_band_holds_its_bins_where_its_edge_falls_on_a_bin():
+    result = model.run(Setting("az", 0.5, 1.0, 1.0, 0.625, SHORT))
+    assert result.band_hz[1] == pytest.approx(234.375)
+    assert result.bins == model.BAND_BINS
+
+
+def test_chopped_run_needs_two_periods_a_sample_and_whole_chopping_periods():
+    with pytest.raises(NoiseModelError, match=f"at least {SHORT} are needed"):
+        model.check(Setting("chop-phi3", 0.5, 1.0, 1.0, 0.7, SHORT // 2))
+    with pytest.raises(NoiseModelError, match="whole chopping periods"):
+        model.check(Setting("chop", 0.5, 1.0, 1.0, 0.7, SHORT + 1))
+    model.check(Setting("az", 0.5, 1.0, 1.0, 0.7, SHORT + 1))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"seed": 1.5}, "seed"), ({"seed": True}, "seed"), ({"periods": float(SHORT)}, "whole number"),
+    ({"loop_speed": 1e-323}, "too low to resolve"), ({"en_az1_nv": 1e200}, "overflows"),
+])
+def test_setting_that_cannot_run_is_refused(change, message):
+    values = dict(mode="az", duty=0.5, en_az1_nv=1.0, en_buf_nv=1.0, loop_speed=0.7, periods=SHORT, seed=1)
+    values.update(change)
+    with pytest.raises(NoiseModelError, match=message):
+        model.run(Setting(**values))
+
+
 # the estimator alone
 
 @pytest.mark.parametrize("density", [1.0, 40.0])
@@ -225,7 +250,7 @@ def test_period_averages_of_white_noise_keep_its_density():
 
 @pytest.mark.parametrize("samples, rate, high, message", [
     (np.zeros(1000), 15e3, 375.0, "fewer than"),
-    (np.full(40000, np.nan), 15e3, 375.0, "not a number"),
+    (np.full(40000, np.nan), 15e3, 375.0, "not finite"),
     (np.zeros(40000), 15e3, 0.0, "band edge"),
     (np.zeros(40000), 15e3, 9e3, "band edge"),
 ])
@@ -242,8 +267,12 @@ def test_ratio_just_past_5_percent_on_each_side(ratio, met):
     assert bounds.within(ratio * expected, expected) is met
 
 
+def test_ratio_on_the_tolerance_is_within():
+    assert bounds.within(1.25, 1.0, tolerance=0.25) and bounds.within(0.75, 1.0, tolerance=0.25)
+
+
 @pytest.mark.parametrize("measured, expected", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0), (1.0, 0.0),
-                                                (-1.0, 1.0), ("1.7", 1.7), (None, 1.7)])
+                                                (-1.0, 1.0), ("1.7", 1.7), (None, 1.7), (True, 1.0)])
 def test_ratio_check_refuses_what_is_not_a_ratio(measured, expected):
     with pytest.raises(NoiseModelError):
         bounds.within(measured, expected)
@@ -273,6 +302,17 @@ def test_trend_misses_a_point_below_the_floor():
     assert any("62.5 percent is below 0.95 sqrt(2) en" in miss for miss in misses)
 
 
+def test_trend_names_a_first_point_below_the_floor():
+    misses = bounds.duty_trend([(0.5, 1.30), (0.75, 1.20)])
+    print(misses)
+    assert any("1.3000 en at 50.0 percent is below" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("end", [bounds.TREND_FLOOR, bounds.TREND_CEILING])
+def test_trend_end_on_either_bound_is_met(end):
+    assert bounds.duty_trend([(0.5, 1.7), (0.75, end)]) == []
+
+
 @pytest.mark.parametrize("end, met", [
     (bounds.TREND_FLOOR * 1.0001, True), (bounds.TREND_FLOOR * 0.9999, False),
     (bounds.TREND_CEILING * 0.9999, True), (bounds.TREND_CEILING * 1.0001, False),
@@ -294,6 +334,8 @@ def test_trend_bounds_are_the_plans_figures():
     ([(0.75, 1.4), (0.5, 1.7)], "do not rise"),
     ([(0.5, 1.7), (0.5, 1.6), (0.75, 1.4)], "do not rise"),
     ([(0.5, 1.7), (0.7, 1.4)], "from 50 to 75 percent"),
+    ([(0.5, "1.7"), (0.75, 1.4)], "not a pair"),
+    ([(0.5, 1.7, 2.0), (0.75, 1.4)], "not a pair"),
 ])
 def test_trend_refuses_a_garbled_sweep(points, message):
     with pytest.raises(NoiseModelError, match=message):
@@ -359,6 +401,41 @@ def test_option_that_the_task_would_ignore_stops(capsys, argv, message):
     code, _, err = run_cli(capsys, argv)
     assert code == 2
     assert message in err
+
+
+def test_one_run_takes_the_default_loop_speed(capsys):
+    code, out, _ = run_cli(capsys, ["noise-model", "--mode", "az", "--duty", "0.5", "--en", "8", "--seed", "3",
+                                    "--periods", str(SHORT)])
+    assert code == 0
+    assert "k 0.7, seed 3" in out and "to 262.5 Hz" in out
+
+
+@pytest.mark.parametrize("plot, message", [("duty.txt", "must name a .png file"), ("", "must name a .png file"),
+                                           ("taken/duty.png", "cannot write the plot")])
+def test_table_refuses_a_plot_it_cannot_write(capsys, tmp_path, plot, message):
+    (tmp_path / "taken").write_text("a file where the plot's folder would go\n")
+    code, _, err = run_cli(capsys, ["noise-model", "--table", "--periods", str(SHORT), "--plot",
+                                    str(tmp_path / plot)])
+    assert code == 2
+    assert message in err
+
+
+def test_table_takes_its_seed_and_loop_speed(capsys, tmp_path):
+    code, out, _ = run_cli(capsys, ["noise-model", "--table", "--seed", "0", "--loop-speed", "1",
+                                    "--periods", str(SHORT), "--plot", str(tmp_path / "duty.png")])
+    assert code == 0
+    assert "loop speed 1, 16384 periods, seed 0" in out
+    assert ", seed 1" not in out
+
+
+def test_table_column_of_the_paper_over_en():
+    results = [model.Result(Setting(mode, duty, table.PAPER_EN_NV, table.PAPER_EN_NV, 0.7, SHORT), 20.0,
+                            (1.0, 2.0), 16, 16) for mode, duty in table.ROWS]
+    rows = {tuple(line.split()[:2]): line.split() for line in table.text(results).splitlines()
+            if line.split()[:1] and line.split()[0] in model.MODES}
+    assert rows[("az", "50.0")][7] == "2.236" and rows[("chop-phi3", "50.0")][7] == "1.803"
+    assert rows[("chop-phi3", "75.0")][7] == "1.443"
+    assert rows[("chop-phi3", "75.0")][3] == f"{20.0 / table.PAPER_EN_NV:.3f}"
 
 
 def test_one_run_needs_its_options(capsys):

@@ -1,6 +1,7 @@
 """Noise model against the limit ratios of the hand calculation"""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 from arnsize.noise import model
@@ -50,11 +51,17 @@ def phase_power_average(duty):
 
 def within(measured, expected, tolerance=TOLERANCE):
     """Whether a ratio lies within the tolerance of its expected value; a value that is not a number raises."""
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (measured, expected)):
+    if not (_number(measured) and _number(expected)):
         raise NoiseModelError(f"ratio {measured!r} against {expected!r} is not a pair of numbers")
-    if expected <= 0 or measured < 0:
-        raise NoiseModelError(f"ratio {measured!r} against {expected!r}: the expected ratio must be positive")
+    if expected <= 0:
+        raise NoiseModelError(f"expected ratio {expected!r} must be above 0")
+    if measured < 0:
+        raise NoiseModelError(f"measured ratio {measured!r} must not be negative")
     return abs(measured / expected - 1) <= tolerance
+
+
+def _number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def duty_trend(points):
@@ -67,9 +74,9 @@ def duty_trend(points):
     points = list(points)
     if len(points) < 2:
         raise NoiseModelError(f"the duty-cycle trend needs two points or more, not {len(points)}")
-    for duty, ratio in points:
-        if not (math.isfinite(duty) and math.isfinite(ratio)):
-            raise NoiseModelError(f"duty {duty!r} with ratio {ratio!r} is not a pair of numbers")
+    for point in points:
+        if not (isinstance(point, tuple) and len(point) == 2 and _number(point[0]) and _number(point[1])):
+            raise NoiseModelError(f"point {point!r} is not a pair of a duty cycle and a ratio")
     duties = [duty for duty, _ in points]
     if any(later <= earlier for earlier, later in zip(duties, duties[1:])):
         raise NoiseModelError(f"duty cycles {duties} do not rise")

@@ -90,10 +90,14 @@ def check(setting):
         raise NoiseModelError(f"loop speed {setting.loop_speed!r} must lie in (0, 1]")
     if not _whole(setting.seed) or setting.seed < 0:
         raise NoiseModelError(f"seed {setting.seed!r} must be a whole number, 0 or more")
+    if not _whole(setting.periods):
+        raise NoiseModelError(f"period count {setting.periods!r} must be a whole number")
     needed = min_periods(setting)
-    if not _whole(setting.periods) or setting.periods < needed:
-        raise NoiseModelError(f"{setting.periods!r} periods are too few for the band of {setting.label}: "
+    if setting.periods < needed:
+        raise NoiseModelError(f"{setting.periods} periods are too few for the band of {setting.label}: "
                               f"at least {needed} are needed")
+    if setting.chopped and setting.periods % 2:
+        raise NoiseModelError(f"{setting.periods} periods do not make whole chopping periods; give an even count")
 
 
 def _whole(value):
@@ -111,7 +115,10 @@ def band_high_hz(setting):
 
 def segment_length(rate_hz, high_hz):
     """Welch segment long enough to put BAND_BINS bins below the band's upper edge."""
-    return 1 << math.ceil(math.log2(BAND_BINS * rate_hz / high_hz))
+    ratio = BAND_BINS * rate_hz / high_hz
+    if not math.isfinite(ratio):
+        raise NoiseModelError(f"a band edge of {high_hz!r} Hz is too low to resolve at {rate_hz!r} Hz")
+    return 1 << math.ceil(math.log2(ratio))
 
 
 def min_periods(setting):
@@ -211,11 +218,15 @@ def estimate(error, rate_hz, high_hz):
         raise NoiseModelError(f"{len(error)} samples hold {segments} segments of {length}, "
                               f"fewer than the {MIN_SEGMENTS} that the band needs")
     if not np.all(np.isfinite(error)):
-        raise NoiseModelError("the error sequence holds a value that is not a number")
-    frequency, power = signal.welch(error, fs=rate_hz, window="hann", nperseg=length, detrend=False,
-                                    scaling="density")
+        raise NoiseModelError("the error sequence holds a value that is not finite")
+    with np.errstate(over="ignore"):
+        frequency, power = signal.welch(error, fs=rate_hz, window="hann", nperseg=length, detrend=False,
+                                        scaling="density")
     band = (frequency > 0) & (frequency <= high_hz)
-    return math.sqrt(power[band].mean()), int(band.sum()), segments
+    density = math.sqrt(power[band].mean())
+    if not math.isfinite(density):
+        raise NoiseModelError("the density overflows; give noise densities of a sane size")
+    return density, int(band.sum()), segments
 
 
 def run(setting, progress=None, block=BLOCK_PERIODS):

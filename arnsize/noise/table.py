@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 from arnsize.noise import bounds, model
+from arnsize.noise.model import NoiseModelError
 
 # The paper's en is not given, so it is taken from its plain auto-zero figure,
 # and the first row agrees by construction.
@@ -48,7 +49,8 @@ def plot(results, path):
     from matplotlib import pyplot
 
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.suffix != ".png":
+        raise NoiseModelError(f"plot {path} must be a .png file")
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
 
     # limit lines and the two estimates
@@ -81,6 +83,11 @@ def plot(results, path):
     axes.set_ylim(1.0, 2.4)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path)
+    except OSError as error:
+        raise NoiseModelError(f"cannot write the plot {path}: {error}") from None
+    finally:
+        pyplot.close(figure)
     return path
