@@ -58,7 +58,7 @@ These are schematic figures from the runs named on that page. No row is judged a
 
 ## Noise model of the buffer
 
-`arnsize noise-model --mode az|chop|chop-phi3 --duty D --en NV [--en-buf NV] [--loop-speed K] --seed S` steps the two auto-zero loops of the stabilized buffer once a period, with AZ1's white noise density `--en` and BUF's `--en-buf`, and prints the low-frequency density at the buffer's output (`density_nv`) and its ratio to `--en`. `--table` prints plain auto-zeroing, the chopped loop and the chopped loop with phase 3 beside the paper's measured 31, 25 and 20 nV/rtHz and writes build/noise_model/duty.png. `--check` holds the model to the ratios of its hand calculation (sqrt(5) and sqrt(3) within 5 percent at loop speeds 0.1, 0.3 and 1, chopping without phase 3 at 1.892 at a loop speed of 0.7) and to the duty-cycle trend. The model meets every ratio and misses the trend, with 1.29 en at 75 percent duty against at least 1.343 en, which signoff/pending lists. The user guide's page Noise model of the stabilized buffer gives the table and the bounds.
+`arnsize noise-model --mode az|chop|chop-phi3 --duty D --en NV [--en-buf NV] [--loop-speed K] --seed S` steps the two auto-zero loops of the stabilized buffer once a period, with AZ1's white noise density `--en` and BUF's `--en-buf`, and prints the low-frequency density at the buffer's output (`density_nv`) and its ratio to `--en`. `--table` prints plain auto-zeroing, the chopped loop and the chopped loop with phase 3 beside the paper's measured 31, 25 and 20 nV/rtHz and writes build/noise_model/duty.png. `--check` holds the model to the ratios of its hand calculation (sqrt(5) and sqrt(3) within 5 percent at loop speeds 0.1, 0.3 and 1, chopping without phase 3 at 1.892 at a loop speed of 0.7) and to the duty-cycle trend. In its run with seed 1 and 2000000 periods (`arnsize noise-model --check`) the model meets every ratio and misses the trend, with 1.29 en at 75 percent duty against at least 1.343 en, which signoff/pending lists. The user guide's page Noise model of the stabilized buffer gives the table and the bounds.
 
 ## The input pair
 
