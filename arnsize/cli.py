@@ -96,7 +96,8 @@ def cmd_noise_model(args):
     given = {"--mode": args.mode, "--duty": args.duty, "--en": args.en, "--en-buf": args.en_buf,
              "--loop-speed": args.loop_speed, "--plot": args.plot}
     task = "--table" if args.table else "--check" if args.check else "one run"
-    takes = {"--table": ("--loop-speed", "--plot"), "--check": (), "one run": tuple(given)[:5]}[task]
+    takes = {"--table": ("--loop-speed", "--plot"), "--check": (),
+             "one run": ("--mode", "--duty", "--en", "--en-buf", "--loop-speed")}[task]
     extra = [option for option, value in given.items() if value is not None and option not in takes]
     if extra:
         raise NoiseModelError(f"{task} takes no {', '.join(extra)}")
@@ -105,9 +106,7 @@ def cmd_noise_model(args):
 
     # the paper's table and its plot
     if args.table:
-        plot = Path(args.plot or "build/noise_model/duty.png")
-        if plot.suffix != ".png" or plot.is_dir():
-            raise NoiseModelError(f"--plot {plot} must name a .png file")
+        plot = table.plot_path(args.plot or "build/noise_model/duty.png")
         results = table.run(seed, args.periods, loop_speed, say)
         print(table.text(results), end="")
         print(f"arnsize noise-model: wrote {table.plot(results, plot)}")

@@ -41,6 +41,14 @@ def text(results):
     return "\n".join(lines) + "\n"
 
 
+def plot_path(path):
+    """The plot's file, refused before any run when it cannot be a PNG file."""
+    path = Path(path)
+    if path.suffix != ".png" or path.is_dir():
+        raise NoiseModelError(f"plot {path} must name a .png file")
+    return path
+
+
 def plot(results, path):
     """Density over en against the phase 1 duty cycle, with the limit lines and the paper's points."""
     import matplotlib
@@ -48,9 +56,7 @@ def plot(results, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    path = Path(path)
-    if path.suffix != ".png":
-        raise NoiseModelError(f"plot {path} must be a .png file")
+    path = plot_path(path)
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
 
     # limit lines and the two estimates
