@@ -34,7 +34,8 @@ az1: tables
 tables:
 	$(ARNSIZE) tables $(TARGET) --out $(TABLES)
 
-# fresh sizes from the target and the tables, held to the committed ones by sign-off
+# fresh sizes from the target and the tables, written only once the gate's ngspice runs pass,
+# held to the committed ones by sign-off
 size:
 	mkdir -p $(BUILD)
 	$(ARNSIZE) size $(TARGET) --out $(VIEWS) --report $(BUILD)/az1.prediction.txt

@@ -26,7 +26,7 @@ def cmd_views(args):
 
 
 def cmd_size(args):
-    from arnsize.az1 import predict, report, sizing
+    from arnsize.az1 import gate, predict, report, sizing
 
     target = target_module.load(args.target)
     sizing.check(target)
@@ -34,13 +34,12 @@ def cmd_size(args):
     design_corner = corners.get("tt") or next(iter(corners.values()))
     devices = sizing.size(target, args.tables, design_corner)
 
-    # write the sizes, then predict from the file just written
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{target.circuit}.sizes.yaml"
-    path.write_text(sizing.sizes_text(target, devices))
-    print(f"arnsize size: wrote {path}")
-    sizes = sizes_module.load(path)
+    # size into the run folder, and predict from the file just written
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"{target.circuit}.sizes.yaml"
+    (folder / name).write_text(sizing.sizes_text(target, devices))
+    sizes = sizes_module.load(folder / name)
     supplies, wanted = report.levels(target.limits, target.vcm_v)
     predictions = {}
     for corner_name, vcm in wanted:
@@ -50,11 +49,26 @@ def cmd_size(args):
                                                           target.load_pf * 1e-12)
     lines, unpredicted = report.judge(target.limits, predictions)
     text = report.text(lines, unpredicted, predictions)
-    print(text, end="")
+    print(text, end="", flush=True)
+
+    # the gate before layout, on ngspice runs of the sized schematic
+    outcomes = gate.run(sizes, target, folder / "runs", args.jobs, progress=lambda line: print(line, flush=True))
+    verdict = gate.judge(outcomes, target.limits, target.out_of_reach)
+    gate_text = gate.text(outcomes, verdict, predictions)
+    print("\n" + gate_text, end="")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(text)
+        Path(args.report).write_text(text + "\n" + gate_text)
         print(f"arnsize size: wrote {args.report}")
+    if not verdict.passed:
+        print(f"arnsize size: the gate stopped {target.circuit} before layout, so no sizes were written to "
+              f"{args.out}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / name).write_text((folder / name).read_text())
+    print(f"arnsize size: wrote {out / name}")
     return 0
 
 
@@ -251,7 +265,10 @@ def build_parser():
     size.add_argument("target", help="target file, such as targets/az1.yaml")
     size.add_argument("--tables", default="build/tables", help="folder of the tables (default: build/tables)")
     size.add_argument("--out", default="design/az1", help="folder of the sizes file (default: design/az1)")
-    size.add_argument("--report", help="also write the prediction report to this file")
+    size.add_argument("--report", help="also write the prediction and the gate's report to this file")
+    size.add_argument("--folder", default="build/az1/size",
+                      help="folder of the gate's runs (default: build/az1/size)")
+    size.add_argument("--jobs", type=int, help="runs at a time (default: the cores this process may use)")
     size.set_defaults(run=cmd_size)
 
     held = commands.add_parser("check", help="hold a sized circuit's predictions to ngspice")

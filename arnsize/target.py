@@ -1,5 +1,6 @@
 """Target file reader"""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +11,9 @@ from arnsize.tables.lookup import MIN_LENGTH_UM
 
 # the designer's choices a role may hold beside its model and finger width
 CHOICES = ("length_um", "current_ua", "gm_id", "density_ua_per_um", "series")
+# figures of the gate before layout that a record may show out of reach
+GATE_FIGURES = ("dc_gain", "unity_gain_bandwidth", "white_noise", "offset_sigma")
+RECORD_KEYS = ("figure", "corner", "vcm", "best", "record")
 
 
 class TargetError(Exception):
@@ -37,6 +41,15 @@ class Crossing:
 
 
 @dataclass(frozen=True)
+class OutOfReach:
+    figure: str
+    corner: str
+    vcm: float
+    best: float
+    record: str
+
+
+@dataclass(frozen=True)
 class Target:
     path: Path
     circuit: str
@@ -48,6 +61,7 @@ class Target:
     vcm_v: tuple = ()
     reference_ua: float = None
     crossings: tuple = ()
+    out_of_reach: tuple = ()
 
     def finger_widths(self):
         """Finger widths for each model, as the tables need them."""
@@ -126,6 +140,30 @@ def _crossing(entry, where):
     return Crossing(name, process, vdd, temp, reference)
 
 
+def _out_of_reach(entry, where, corners):
+    if not isinstance(entry, dict):
+        raise TargetError(f"{where}: not a mapping")
+    unknown = set(entry) - set(RECORD_KEYS)
+    missing = [key for key in RECORD_KEYS if key not in entry]
+    if unknown or missing:
+        raise TargetError(f"{where}: " + "; ".join(
+            part for part in (f"unknown keys {', '.join(sorted(unknown))}" if unknown else "",
+                              f"no {', '.join(missing)}" if missing else "") if part))
+    if entry["figure"] not in GATE_FIGURES:
+        raise TargetError(f"{where}: figure {entry['figure']!r} is not a gate figure ({', '.join(GATE_FIGURES)})")
+    if entry["corner"] not in corners:
+        raise TargetError(f"{where}: corner {entry['corner']!r} is not a corner of the limits "
+                          f"({', '.join(corners)})")
+    record = entry["record"]
+    if not isinstance(record, str) or not record.strip():
+        raise TargetError(f"{where}: record must name the document and section that hold the three attempts")
+    best = _number(entry["best"], "best", where)
+    if not math.isfinite(best):
+        raise TargetError(f"{where}: best must be a finite number, not {best!r}")
+    return OutOfReach(entry["figure"], entry["corner"], _number(entry["vcm"], "vcm", where, low=-0.5, high=2.0),
+                      best, record.strip())
+
+
 def load(path):
     path, data = read_mapping(path, "target file", TargetError)
 
@@ -160,4 +198,14 @@ def load(path):
             raise TargetError(f"{path}: crossings must be a list")
         extra["crossings"] = tuple(_crossing(entry, f"{path}: crossings[{index}]")
                                    for index, entry in enumerate(entries))
+    if "out_of_reach" in data:
+        entries = data["out_of_reach"]
+        if not isinstance(entries, list):
+            raise TargetError(f"{path}: out_of_reach must be a list")
+        try:
+            corners = [corner.name for corner in kit_module.corners(limits)]
+        except kit_module.KitError as error:
+            raise TargetError(f"{path}: {error}") from None
+        extra["out_of_reach"] = tuple(_out_of_reach(entry, f"{path}: out_of_reach[{index}]", corners)
+                                      for index, entry in enumerate(entries))
     return Target(path, circuit, kit, Path(limits), parsed, **extra)

@@ -5,8 +5,9 @@ AZ1 and its tool were reviewed before any part of them was built, by reviewers w
 had no part in the architecture. Each reviewer hunted one kind of failure
 (ordinary operation, limits with errors and mode changes, or budgets). This
 document keeps the review's findings together with the state of each: the
-fifteen findings of the first two rounds, and findings 16 to 20 of the third
-round, which read the noise model. A finding is closed only by a named run
+fifteen findings of the first two rounds, findings 16 to 20 of the third
+round, which read the noise model, and findings 21 to 25 of the fourth
+round. A finding is closed only by a named run
 whose output is summarised here.
 
 The figures in the failing cases come from the review's own ngspice runs of the
@@ -59,12 +60,12 @@ First round
        1.3 V stay a stretch row at tt.
      - ac bench at ss_hot, vcm 0.3 (``signoff sim``, schematic). Offset bench
        means at vcm 0.3 and 1.0 within 1 mV of each other.
-     - open: in the ``signoff sim signoff/az1.toml BENCH --schematic`` runs
-       of ``make check`` (section Prediction check runs) the ac bench at
-       ss_hot, vcm 0.3 V held the output at 0.9 V (residuals 0.004 mV at inn,
-       0.0001 mV at out) and gave 91.59 dB. The 40-sample offset means, taken from the mean plus and
-       minus 3 sigma that sign-off printed, were 0.060 mV at vcm 0.3 V and
-       0.067 mV at 1.0 V. No test under tests/ holds them yet.
+     - closed by the ac bench of ``make check`` (2026-12-23) and
+       ``python3 tests/runs/offset_means.py`` (section Gate runs). At ss_hot,
+       vcm 0.3 V the servo held the output at 0.9 V (residuals 0.0036 mV at
+       inn, 0.0001 mV at out) and the gain was 91.59 dB. The offset bench's 40
+       fixed-seed samples at tt gave means of -0.029 mV at vcm 0.3 V and
+       -0.031 mV at 1.0 V, 0.002 mV apart.
    * - 2
      - The noise budget used 4kT(2/3)gm. The kit's nfet_01v8 gives 2.1 times
        4kT gm of white drain noise (1.31 pA/rtHz at 10 MHz against 0.89 pA/rtHz
@@ -212,7 +213,13 @@ Second round
        and crossing, and stops before layout below 50 mV.
      - Headroom table of ``arnsize size``, and the op bench at ss_hot and at
        both hot crossings, vcm 0.3 (schematic, crossings outside CI).
-     - open: needs the tables, the headroom table and the sized schematic
+     - open: the headroom table of ``arnsize size`` and the gate runs of
+       tests/test_gate_built.py (section Gate runs) show every saturated device
+       at least 71 mV above its saturation voltage and every degeneration in
+       triode at the three corners, 73 mV at least at ss_hot, vcm 0.3 V, and
+       the input pair 70 mV above at ff, 1.62 V, 125 C. At fs, 1.62 V, 125 C
+       the pair is 9 mV into triode and the gain falls to 60.17 dB, which
+       stands in signoff/pending.
    * - 8
      - With boosted NMOS cascodes, the short-cascode patch on them catches
        nothing. The patched output resistance was 357 to 1140 MOhm and the
@@ -239,7 +246,11 @@ Second round
        UGB and noise are shown with the reference 20 percent low.
      - op bench at ss and ff, 27 C, 1.8 V, reference times 1.2, at most
        12 uA (passives against transistors crossing).
-     - open: needs the sized schematic and the crossing runs
+     - closed by tests/test_gate_built.py (section Gate runs): with the
+       reference 20 percent high the supply is 11.48 uA at ss and 11.47 uA at
+       ff, 27 C, 1.8 V, within 0.4 percent of the hand count of 11.52 uA and
+       under 12 uA. The reference 20 percent low gives 2.98 MHz and
+       39.86 nV/rtHz at worst (user guide, page Crossings).
    * - 10
      - The stretch rows phase margin and 1/f corner had no vcm, so a deck
        without a default vcm dies with "Undefined parameter [vcm]" and the rows
@@ -276,13 +287,12 @@ Second round
        held at 0.9 V by the servo on inn (Architecture, section Sign-off).
      - The generated offset deck contains the servo. 40-sample means at vcm
        0.3 and 1.0 lie within 1 mV of each other.
-     - open: the offset deck holds the bounded servo (section Schematic
-       runs). Its 40-sample means were 0.060 and 0.067 mV at vcm 0.3 and
-       1.0 V, within 1 mV of each other, but no test under tests/ holds them
-       yet. Note that the locked
-       specification still describes the offset row as "input offset in unity
-       gain". The project cannot edit the locked file, so the wording stands
-       until the specification is changed.
+     - closed by ``python3 tests/runs/offset_means.py`` (section Gate
+       runs): the 40-sample means were -0.029 and -0.031 mV at vcm 0.3 and
+       1.0 V, 0.002 mV apart, and the offset deck holds the bounded servo.
+       Note that the locked specification still describes the offset row as
+       "input offset in unity gain". The project cannot edit the locked file,
+       so the wording stands until the specification is changed.
    * - 13
      - Tables swept at one width do not predict gds at another finger width.
        At L = 4 um, gds/ID is 0.084 at W = 1 um against 0.067 at W = 10 um for
@@ -312,7 +322,11 @@ Second round
        Architecture, section Starting budget). Predictions aim above the gate.
      - A case predicted at 88.0 dB and simulated at 85.5 dB stops before
        layout (test of ``arnsize size``).
-     - open: needs the gate in ``arnsize size`` and its test case
+     - closed by tests/test_gate.py: a run predicted at 88.0 dB and
+       simulated at 85.5 dB stops the tool, as does every gate figure just
+       past its limit, and ``arnsize size`` writes no sizes when the gate
+       stops. The committed sizing passed the gate in ``make az1``
+       (2026-12-23) with at least 91.59 dB and 3.33 MHz simulated.
    * - 15
      - At cold corners with the low supply the pair's source-gate voltage is
        0.70 V at ss, -40 C and 0.75 V at sf, -40 C (in the review's runs the lvt
@@ -325,7 +339,11 @@ Second round
      - vcm sweep at the slow and cold crossing and the cold mixed crossing
        until the gain falls below 75 dB. The range top is recorded in the
        pending row.
-     - open: needs the sized schematic and the crossing runs
+     - open: ``python3 tests/runs/crossing_sweep.py`` (2026-12-23) put the
+       top of the range at 0.90 V at ss, -40 C and 0.85 V at sf, -40 C by the
+       75 dB gain (crossed at 0.949 and 0.886 V), and below 0.80 and 0.75 V by
+       the tail's 50 mV of headroom. vcm 1.0 V fails at both, and the range
+       tops stand in signoff/pending.
 
 Third round: the noise model
 ----------------------------
@@ -423,6 +441,106 @@ stabilized buffer), which runs the same settings.
        and 3 (-0.41 to -0.16 percent). That spread is the remaining bias
        with the seed's scatter.
 
+Fourth round: the gate and the hardest corner
+---------------------------------------------
+
+One reviewer read the requirements, the whole architecture and the diff of its
+changes (noise model, triode degeneration, servo formula, a rule for gate
+figures out of reach, the hardest corner) and ran short ngspice checks. The
+review found sound the servo's sign, the finding on res_xhigh_po (737 kOhm
+gives 1.93 nV/rtHz, res_high_po its full thermal noise), the triode
+degeneration's noise (0.90 against 0.81 pA/rtHz for res_high_po at the same
+drop), and that no limit or gate number changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 21
+     - The triode degeneration device has its drain-source voltage below its
+       saturation voltage by design (-143 mV at tt, -197 mV at ss_hot, -108 mV
+       at ff_cold for W = 12, L = 12 under a W = 12, L = 8 sink at 4.25 uA), so
+       a gate that asks 50 mV of every device can never pass.
+     - serious
+     - The headroom table lists devices by role. A degeneration device must be
+       in triode, and the sink above it is judged as a saturated device.
+     - Headroom table of the sized AZ1 at three corners, and a case with the
+       sink pushed into triode, which must stop.
+     - closed by the gate of ``make az1`` (2026-12-23) and tests/test_gate.py.
+       The degeneration sat 44 to 82 mV below its saturation voltage and the
+       sinks 71 to 104 mV above theirs at the three corners. A sink pushed
+       10 mV into triode stops the tool, and so does a degeneration 1 mV out
+       of triode.
+   * - 22
+     - The rule for gate figures out of reach did not say what stays gated. A
+       sizing at 85 dB (ripple 112 nV, over its limit) with noise over the
+       gate could go to layout with both misses listed, and headroom, which
+       sign-off never checks, could be listed too.
+     - serious
+     - One figure at one corner and vcm at a time. The sizing must meet every
+       binding row and every other gate figure on the schematic, with 50 mV on
+       every saturated device at the three corners. The tool re-simulates and
+       accepts the miss only at a value no worse than the recorded best.
+       Headroom at the three corners is never excused.
+     - A test where a sizing that misses a binding row on the schematic cannot
+       pass the gate, whatever stands in pending.
+     - closed by tests/test_gate.py: an output resistance of 149 MOhm at
+       ff_cold stops the tool with a record for the noise figure in the
+       target and a pending list that names every row, and so do two recorded
+       misses, a recorded miss beside a headroom miss, and a figure worse than
+       its recorded best. The gate reads no pending list.
+   * - 23
+     - The hardest-corner paragraph gave 0.31 V of source-gate voltage at
+       ss_hot, where the planned pair has 0.40 V (0.24 V at ff and 0.18 V at
+       fs, 125 C), called ss_hot the hardest case while the hot low-supply
+       crossings bind, excused a miss there, and said that more current does
+       not help, while doubling the pair's current density raises its
+       source-gate voltage by 55 to 60 mV at 125 C.
+     - serious
+     - The paragraph names the hot low-supply crossings at vcm 0.3 V as the
+       binding case with these figures, lists the pair's current density among
+       the levers, and holds a crossing miss to the release rule.
+     - Operating point at ff and fs, 1.62 V, 125 C, vcm 0.3 V, with the
+       pair's source-gate and drain-source voltages printed.
+     - open: tests/test_gate_built.py printed a source-gate voltage of
+       0.248 V and a source-drain voltage of 0.179 V at ff (saturation voltage
+       0.109 V, 70 mV of headroom), and 0.199 V and 0.108 V at fs (saturation
+       voltage 0.117 V), so the pair is in triode at fs. The miss stands in
+       signoff/pending and its test is a listed miss.
+   * - 24
+     - The servo's residual is about Vos/(0.3 k). With k = 10 an honest
+       3.5 mV offset leaves more than 1 mV at the output and the sample is
+       void. With the sign reversed, .op still converged to the same point
+       with the same figures, so a sign error would go unseen.
+     - serious
+     - k at least 100 per volt, the low-pass corner below
+       f_min/(100 A0 0.3 k), and a short transient from a perturbed output
+       that checks each bench's sign once in the tests.
+     - The sign test on each bench, and an offset sample of 3.5 mV that
+       stays valid.
+     - closed by tests/test_benches.py (section Schematic runs): an offset of
+       3.5 mV read back as 3.4979 mV with 0.117 mV left at the output, each
+       bench's servo brought a perturbed output back to 0.9 V, and a copy with
+       the sign reversed ran to 1.80 V.
+   * - 25
+     - The note on res_xhigh_po added a 4kTR source, which the rule for
+       transient noise forbids (only sources from .noise, checked against
+       .noise). For 2 MOhm .noise gives 1.93 against 182 nV/rtHz, so the check
+       would fail by a factor of 95, and the noise model had no input for it.
+     - moderate (release 3)
+     - The body of res_xhigh_po is the one exception, 4kTR from its simulated
+       value, checked against 4kTR, with its own input in the noise model,
+       zero in the ratio tests. res_xhigh_po is not used in AZ1.
+     - The transient-noise check of the integrator resistor in release 3.
+     - open: release 3 is not built. AZ1 uses no res_xhigh_po, and the noise
+       model has no input for the resistor yet (signoff/pending).
+
 Runs made so far
 ----------------
 
@@ -517,6 +635,53 @@ fault. A PMOS cascode at 0.15 um also misses the row at ss_hot. In
 ``signoff run signoff/az1.toml`` the faults check caught short_cascode by
 spec:output_resistance/schematic (54.0 MOhm at ss_hot, vcm 0.3 V) and
 swapped_table_axes by the prediction check ("outside their tolerance").
+
+Gate runs
+---------
+
+``make az1`` (2026-12-23) ran ``arnsize size targets/az1.yaml``, which
+simulated the sized schematic at the three corners and the ten crossings of
+the target at vcm 0.3 and 1.0 V (26 decks, 161 CPU-seconds) and passed the
+gate before layout (user guide, page Sizing AZ1, section The gate before
+layout). The runs at the crossings are summarised in the user guide's page
+Crossings. The sizing that it wrote is attempt 1 of that page's section Gate
+attempts. The sizing before it missed the gate's noise figure with
+45.69 nV/rtHz at ss_hot, vcm 1.0 V.
+
+tests/test_gate_built.py runs six of these decks in ``make test``: tt, ss_hot,
+ff and fs at 1.62 V, 125 C, and ss and ff at 27 C, 1.8 V with the reference
+20 percent high, all at vcm 0.3 V. It holds the gate's headroom at tt to the
+prediction within 25 mV (the largest difference was 2.5 mV, at the NMOS
+cascode), and prints the figures of findings 7, 9 and 23. Its cases for the
+fs crossing are listed misses (strict xfail), since the pair is in triode
+there.
+
+``python3 tests/runs/offset_means.py`` (2026-12-23, outside CI, about two
+minutes on three cores) ran the offset bench's circuit with the kit's mismatch
+models at tt, 40 samples with seeds 1 to 40 at each level, the same draw at
+both levels. It first showed that a seed repeats its draw and that two seeds
+differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm
+     - Mean
+     - Sigma
+     - Mean minus and plus 3 sigma
+   * - 0.3 V
+     - -0.029 mV
+     - 0.548 mV
+     - -1.672 and +1.614 mV
+   * - 1.0 V
+     - -0.031 mV
+     - 0.564 mV
+     - -1.723 and +1.661 mV
+
+The means lie 0.002 mV apart, and the extremes equal the ones that
+``signoff sim signoff/az1.toml offset --schematic`` printed in ``make check``
+on the same day. ``python3 tests/runs/crossing_sweep.py`` made the vcm sweep of
+finding 15 (user guide, page Crossings).
 
 How a finding is closed
 -----------------------

@@ -3,11 +3,14 @@ Sizing AZ1
 
 ``arnsize size targets/az1.yaml`` sizes AZ1, a PMOS-input folded-cascode OTA
 with a low-voltage cascode mirror load, from the designer's choices in the
-target file and the gm/ID tables. It writes design/az1/az1.sizes.yaml, prints
-every specification row at each corner and input level with its predicted
-value and margin, then the headroom of each device role, the noise share of
-each role and the miss list. ``arnsize views design/az1/az1.sizes.yaml`` then
-writes the schematic, the symbol and the four sign-off testbenches.
+target file and the gm/ID tables. It prints every specification row at each
+corner and input level with its predicted value and margin, then the headroom
+of each device role, the noise share of each role and the miss list. It then
+simulates the sized schematic in ngspice and holds it to the gate before
+layout (section The gate before layout), and writes
+design/az1/az1.sizes.yaml only when the gate is passed.
+``arnsize views design/az1/az1.sizes.yaml`` then writes the schematic, the
+symbol and the four sign-off testbenches.
 
 The circuit
 -----------
@@ -51,10 +54,10 @@ reference current:
 - a unit sink pulls the current out of a long narrow pfet connected as a diode,
   which gives the gate voltage of the PMOS cascodes.
 
-The tail (16 units, 6.4 uA) feeds the input pair of pfet_01v8_lvt in its own
+The tail (17 units, 6.8 uA) feeds the input pair of pfet_01v8_lvt in its own
 well. Each folding sink (10 units, 4.0 uA) is a moderate-inversion nfet_01v8
 over a long nfet_01v8 in triode that shares its gate, and carries its input
-device's 3.2 uA and a cascode branch of 0.8 uA. The input device on inn drives
+device's 3.4 uA and a cascode branch of 0.6 uA. The input device on inn drives
 the output side, so a rise of inp raises out. No resistor and no gain booster
 is used.
 
@@ -77,26 +80,26 @@ target.
      - Choice in targets/az1.yaml
      - What the tool derives
    * - input_pair
-     - L 6 um, 3.2 uA, gm/ID 15.45 /V at tt
+     - L 6 um, 3.4 uA, gm/ID 15.45 /V at tt
      - 16 fingers of 10 um, rounded to an even count for the two rows
    * - tail
-     - L 2 um, 6.4 uA
-     - 16 unit fingers of 4 um
+     - L 2 um, 6.8 uA
+     - 17 unit fingers of 4 um
    * - sink
      - L 6 um, 4.0 uA
-     - 10 unit fingers of 4 um, and a 0.8 uA cascode branch
+     - 10 unit fingers of 4 um, and a 0.6 uA cascode branch
    * - degeneration
      - L 12 um
      - one finger of 1 um under each sink finger
    * - nmos_cascode
      - L 4 um, 0.1 uA/um
-     - 2 fingers of 4 um
+     - 2 fingers of 4 um (0.075 uA/um once rounded)
    * - pmos_cascode
      - L 4 um, 0.05 uA/um
-     - 4 fingers of 4 um
+     - 3 fingers of 4 um
    * - mirror
      - L 2 um, 0.05 uA/um
-     - 4 fingers of 4 um
+     - 3 fingers of 4 um
    * - ncas_bias
      - L 6 um, 2 in series
      - one stack of 1 um fingers
@@ -126,11 +129,167 @@ loads the folding node directly, since the source of the input device sees the
 other device's 1/gm, and the other device returns the other half to the output
 through the mirror.
 
+The gate before layout
+----------------------
+
+Before it writes sizes, ``arnsize size`` simulates the sized schematic (the
+cell netlist of the sizes, the same instances that the xschem schematic
+draws) with the sign-off benches' circuit. It runs one deck for each corner
+and crossing at vcm 0.3 and 1.0 V, 26 decks for targets/az1.yaml, each in its
+own folder under build/az1/size/runs/ with one ngspice thread, spread over the
+cores with a progress line a run. Each deck prints the operating point of
+one finger of every device group before the servo's residuals are judged,
+then runs the noise and ac analyses, and at the three corners the offset
+sensitivities of the prediction check. The crossings come from the target's
+``crossings`` list (process, supply, temperature and a factor on the
+reference current).
+
+The tool prints a headroom table for each input level, by device role, in
+mV of drain-source voltage minus saturation voltage. Where a role has two
+sides (A and B) or several bias fingers, the table shows its worst finger.
+That is the least headroom of a saturated role, and the shallowest triode of
+a degeneration role. The lower finger of a series stack sits in triode by
+design and is printed as a stack, without a judgement. It then prints the
+gate figures of every run, each beside the prediction at the corners.
+
+The tool stops before layout, writes no sizes and exits with code 1 when any
+of these holds at a corner (tt, ss_hot or ff_cold) at vcm 0.3 or 1.0 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop
+     - Rule
+   * - headroom
+     - a saturated device less than 50 mV above its saturation voltage, or a
+       degeneration device out of triode
+   * - DC gain
+     - below 88 dB
+   * - UGB into 2 pF
+     - below 2.4 MHz
+   * - white noise at 100 kHz
+     - above 45 nV/rtHz
+   * - offset sigma
+     - above 1.0 mV, from the offset sensitivities and the kit's threshold
+       spread, as in the prediction check
+   * - binding row
+     - any binding row of the specification missed on the schematic
+   * - void run
+     - a run that failed, that the servo could not hold, or whose log lacks
+       a figure or an operating point
+
+A gate figure (gain, UGB, noise or offset sigma) may be shown out of reach
+under the rule of Architecture, section Starting budget. The target then
+names it in an ``out_of_reach`` list, one entry with ``figure``, ``corner``,
+``vcm``, ``best`` (the best figure of the three recorded attempts) and
+``record`` (the document and section that hold the attempts). The tool
+accepts the miss only when it is the single gate figure missed at the three
+corners and both levels, its simulated value is no worse than ``best``, every
+binding row is met and no headroom is missed. Headroom and binding rows are
+never excused, and the tool reads no pending list. A malformed entry stops the
+tool with exit code 2 and a message that names the entry.
+
+The crossings are printed with their own headroom table and every miss, as
+``crossing miss`` lines, and never stop the tool. Each is mended or listed in
+signoff/pending (user guide, page Crossings).
+
+In the run of ``make az1`` on 2026-12-23 (``arnsize size targets/az1.yaml``,
+26 decks, 40 s on eight cores and 161 CPU-seconds), the committed sizing
+passed the gate at every corner and level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate figure
+     - Worst simulated
+     - Where
+     - Predicted there
+   * - DC gain, at least 88 dB
+     - 91.59 dB
+     - ss_hot, 0.3 V
+     - 91.82 dB
+   * - UGB, at least 2.4 MHz
+     - 3.33 MHz
+     - ss_hot, 0.3 V
+     - 2.99 MHz
+   * - white noise, at most 45 nV/rtHz
+     - 43.50 nV/rtHz
+     - ss_hot, 1.0 V
+     - 42.48 nV/rtHz
+   * - offset sigma, at most 1.0 mV
+     - 0.686 mV
+     - ff_cold, 1.0 V
+     - 0.671 mV
+   * - least headroom of a saturated device
+     - 71 mV (sink)
+     - ff_cold, 1.0 V
+     - 
+   * - shallowest degeneration
+     - -42 mV (bias degeneration)
+     - ff_cold
+     - 
+
+Gate attempts
+-------------
+
+The sizing committed before this gate existed missed its noise figure, with
+45.69 nV/rtHz at ss_hot, vcm 1.0 V. The supply budget of 9.8 uA at tt was full
+(9.6 uA), and the next step of the sinks, one 0.4 uA unit each, costs
+0.8 uA. The reference stays at 0.4 uA, since the benches drive exactly that.
+The degeneration, which carries about half of the noise power, is already at
+12 um, the longest length in the tables. That leaves the split of the tail
+current between the input pair and the cascode branches. Moving 0.2 uA from
+each cascode branch to its input device raises the pair's gm by about
+6 percent, while the sinks' noise current stays, so their share of the input
+noise power falls by about 12 percent and the mirror's falls with its current.
+
+Each attempt below was run with ``arnsize size`` on a copy of the target
+(2026-12-23), every figure simulated at the three corners and both levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Choices
+     - Sizes that change
+     - Simulated, worst of the corners
+     - Result
+   * - 0
+     - pair 3.2 uA, tail 6.4 uA (the earlier sizing)
+     - tail 16, NMOS cascode 2, PMOS cascode 4 and mirror 4 fingers, 0.8 uA
+       branches
+     - 91.59 dB, 3.23 MHz, 45.69 nV/rtHz, sigma 0.736 mV, least headroom
+       63 mV, phase margin 31.5 to 37.0 deg
+     - stops on noise at ss_hot, vcm 1.0 V
+   * - 1
+     - pair 3.4 uA, tail 6.8 uA
+     - tail 17, NMOS cascode 2, PMOS cascode 3 and mirror 3 fingers, 0.6 uA
+       branches
+     - 91.59 dB, 3.33 MHz, 43.50 nV/rtHz, sigma 0.686 mV, least headroom
+       71 mV, phase margin 26.7 to 33.0 deg
+     - passes, committed
+   * - 2
+     - attempt 1 with the NMOS cascode at 0.15 uA/um
+     - NMOS cascode 1 finger
+     - 91.79 dB, 3.08 MHz, 43.49 nV/rtHz, least headroom 48 mV (sink at
+       ff_cold, vcm 1.0 V)
+     - stops on headroom
+
+Attempt 1 met the gate as the prediction expected (noise 4.8 percent lower
+against 4.9 percent predicted). It costs 4 to 5 degrees of phase margin, a
+stretch row that was already missed, because the smaller cascode branches
+move the mirror and cascode poles down. Attempt 2 asked whether a denser NMOS
+cascode could lower the folding nodes for the hot crossings. It moved the input
+pair at fs, 1.62 V, 125 C from 9 mV below saturation to 22 mV above, and took
+the same millivolts from the sinks at the corners, so it stops. The folding
+node is held from below by the sink and its degeneration, and from above by
+the input pair at the hot crossings (user guide, page Crossings).
+
 Schematic runs
 --------------
 
 The table gives the figures of ``signoff sim signoff/az1.toml BENCH --schematic``
-for the committed sizes (``make check``, 2026-12-22), with the worst corner and
+for the committed sizes (``make check``, 2026-12-23), with the worst corner and
 level of each row, beside the tool's prediction at the same point
 (``arnsize size targets/az1.yaml``, same day).
 
@@ -154,69 +313,65 @@ level of each row, beside the tool's prediction at the same point
      - 91.82 dB
    * - output resistance
      - at least 150 MOhm
-     - 851.1 MOhm
-     - ff_cold, 0.3 V
-     - 852.7 MOhm
+     - 854.6 MOhm
+     - ss_hot, 0.3 V
+     - 854.9 MOhm
    * - integrator ripple
      - at most 100 nV
-     - 52.66 nV
+     - 52.64 nV
      - ss_hot, 0.3 V
-     - 51.30 nV
+     - 51.27 nV
    * - white noise
      - at most 50 nV/rtHz
-     - 45.69 nV/rtHz
+     - 43.50 nV/rtHz
      - ss_hot, 1.0 V
-     - 44.65 nV/rtHz
+     - 42.48 nV/rtHz
    * - UGB into 2 pF
      - at least 2 MHz
-     - 3.23 MHz
-     - ss_hot, 1.0 V
-     - 2.97 MHz
+     - 3.33 MHz
+     - ss_hot, 0.3 V
+     - 2.99 MHz
    * - offset, mean and 3 sigma
      - within 4 mV
-     - 2.38 mV (sigma 0.77 mV)
+     - 1.72 mV (sigma 0.56 mV)
      - tt, 1.0 V, 40 samples
-     - 2.08 mV (sigma 0.69 mV)
+     - 1.95 mV (sigma 0.65 mV)
    * - phase margin (stretch)
      - at least 60 deg
-     - 31.5 deg
+     - 26.7 deg
      - ss_hot, 0.3 V
-     - 55.1 deg
+     - 50.6 deg
    * - 1/f corner (stretch)
      - at most 10 kHz
-     - 5.03 kHz
+     - 4.84 kHz
      - ff_cold, 1.0 V
-     - 5.04 kHz
+     - 4.84 kHz
    * - DC gain at the range edges (stretch)
      - at least 75 dB
-     - 84.74 dB
-     - tt, 1.3 V
-     - 95.08 dB
+     - 83.79 dB
+     - tt, 0.0 V
+     - 84.41 dB
 
 Every binding row is met on the schematic at the three corners and both input
-levels. The gate before layout is met for gain (91.59 dB against 88 dB), UGB
-and offset, and missed for noise (45.69 nV/rtHz at ss_hot against 45), which
-stands in signoff/pending.
+levels, and so is the gate before layout.
 
 Note that the ac bench's servo sensed the output through its 1 GOhm resistor
-until this change, so the resistor loaded the output. Every output resistance
-and DC gain measured before then reads low: 512.5 MOhm and 87.94 dB at tt,
-vcm 0.3 V, against 1051 MOhm and 94.18 dB with the resistor behind a buffer.
-The figures above come from the buffered bench.
+until the second release of the benches, so the resistor loaded the output.
+Every output resistance and DC gain measured before then reads low.
 
-The phase margin is predicted about 20 degrees too high, because the
-prediction leaves out poles that the schematic shows near the UGB. At vcm 1.3 V
-the tail leaves saturation, which the prediction does not model, so its gain
-there is 10 dB high. Neither figure is held by the prediction check.
+The phase margin is predicted about 24 degrees too high, because the
+prediction leaves out poles that the schematic shows near the UGB. At the range
+edges the tail (1.3 V) or the input pair (0.0 V) leaves saturation, which the
+prediction does not model. Neither figure is held by the prediction check.
 
-The mirror devices are 32 um2 each, half the 64 um2 of Architecture's starting
+The mirror devices are 24 um2 each, under the 64 um2 of Architecture's starting
 budget, because their gate capacitance sets the pole that limits the phase
-margin. The offset still meets the gate: 0.77 mV of sigma in the schematic runs
-against 1.0 mV.
+margin. The offset still meets the gate, with 0.56 mV of sigma in the
+40-sample run and 0.686 mV in the summed sensitivities, against 1.0 mV.
 
 A first sizing with cascode branches of 0.6 uA and an 8 um NMOS cascode gave a
-phase margin of only 3.6 to 8.4 deg, so the committed sizing uses 0.8 uA
-branches and 4 um cascodes.
+phase margin of only 3.6 to 8.4 deg. The committed sizing keeps 0.6 uA
+branches with 4 um cascodes.
 
 The prediction check
 --------------------
@@ -266,7 +421,7 @@ both. The check ends with ``arnsize check: PASS`` or ``FAIL``, and exit code 0
 or 1. A missing table, netlist or log, a garbled sizes file or log, or a figure
 that ngspice did not print stops it with exit code 2.
 
-In that ``make check`` run, all 324 comparisons were within
+In the ``make check`` run of 2026-12-23, all 324 comparisons were within
 tolerance and the miss lists were equal (phase margin at every corner and
 level, a stretch row). The largest errors were:
 
@@ -280,32 +435,37 @@ level, a stretch row). The largest errors were:
      - -0.6 percent
      - ff_cold, 1.0 V (a sink finger)
    * - gm of a group, at the predicted bias
-     - -7.3 percent
-     - ss_hot, 1.0 V (mirror)
+     - -10.5 percent
+     - ss_hot, 1.0 V (mirror, diode side)
    * - output resistance
-     - +6.0 percent
+     - +5.1 percent
      - ss_hot, 1.0 V
    * - UGB
-     - -9.3 percent
+     - -10.1 percent
      - ss_hot, 0.3 V
    * - white noise
      - -2.3 percent
      - ss_hot, 1.0 V
    * - folding node
-     - +7.4 mV
+     - +9.1 mV
      - ss_hot, 1.0 V
    * - offset sigma
-     - -3.6 percent
+     - -3.9 percent
      - ss_hot, 1.0 V
 
-The eight decks took 62 CPU-seconds. The summed offset sigma was compared once,
-outside CI, with a 400-sample run of the offset bench
+The summed offset sigma was compared once, outside CI, with a 400-sample run
+of the offset bench on the earlier sizing of attempt 0
 (``signoff sim signoff/az1.toml offset --schematic --samples 400``, 422
 CPU-seconds): 0.691 against 0.703 mV at vcm 0.3 V and 0.715 against 0.731 mV at
-1.0 V, 1.8 and 2.2 percent low.
+1.0 V, 1.8 and 2.2 percent low. On the committed sizing, the 40-sample runs of
+``make check`` gave 0.548 and 0.564 mV of sigma against 0.647 and 0.671 mV
+summed, 15 and 16 percent low, or about 1.4 times the 11 percent spread in
+sigma that 40 samples leave.
 
 Two planted faults guard the check and the output resistance row. With the
 table lookup's gate and drain voltage axes swapped, no prediction can be made
 and the lookup at the simulated bias misses by up to 3000 percent, so the check
 fails. With the NMOS cascodes at the kit's least length of 0.15 um, the output
-resistance falls to 54 to 128 MOhm, below its 150 MOhm limit at every corner.
+resistance fell to 54 to 128 MOhm on the earlier sizing, below its 150 MOhm
+limit at every corner, and sign-off's faults check runs the patch on every
+sizing.

@@ -157,7 +157,7 @@ def test_simulated_figures_of_a_committed_log():
     found = check.simulated(check.parse((FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()), LEVEL,
                             check.instance_names(text))
     print(found.figures)
-    assert found.figures["ac.rout_mohm"] == pytest.approx(1051.2, rel=1e-3)
+    assert found.figures["ac.rout_mohm"] == pytest.approx(1100.4, rel=1e-3)
     assert found.sensitivity["MPA"] == pytest.approx(1.0, abs=0.01)
     assert found.sensitivity["MPB"] == pytest.approx(-1.0, abs=0.01)
     assert 0 < found.probes["xmnn1s2"]["vds"] < found.probes["xmnn1s1"]["vds"]

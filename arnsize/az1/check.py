@@ -38,6 +38,11 @@ UNCROSSED = ("ugb_mhz", "phase_margin_deg")
 NODES = ("fn", "fp", "ibias", "pbias", "pcas", "ncas", "d1", "tail")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INSTANCE = re.compile(r"^X(M[A-Z]+)(\d+)(S\d+)?$")
+# bias of one finger of each group, as ngspice gives it
+PROBED = ("gm", "vgs", "vds", "vbs", "vdsat")
+# the bench's reference source, scaled at the crossings that move it
+REFERENCE_A = 0.4e-6
+REFERENCE_LINE = "iref vdd ibias 0.4u"
 
 
 class CheckError(Exception):
@@ -51,6 +56,7 @@ class Level:
     temp: float
     vdd: float
     vcm: float
+    reference: float = 1.0
 
     @property
     def label(self):
@@ -163,19 +169,31 @@ def probes(names):
 
 # deck
 
-def deck(level, netlist_text, netlist_path):
-    """One deck for one corner and vcm: operating point, noise, ac and the offset sensitivities."""
+def deck(level, netlist_text, netlist_path, offset=True):
+    """One deck for one corner and vcm: operating point, noise, ac and, with offset, the offset sensitivities.
+    The operating point of every group is printed before the servo's residuals are judged, so that a void
+    run still shows where each device sits."""
     names = instance_names(netlist_text)
+    circuit_text = benches.CIRCUIT.replace(".param vcm=0.65", f".param vcm={level.vcm:g}")
+    if level.reference != 1.0:
+        if REFERENCE_LINE not in circuit_text:
+            raise CheckError(f"the bench circuit has no line {REFERENCE_LINE!r} to scale")
+        circuit_text = circuit_text.replace(REFERENCE_LINE, f"iref vdd ibias {REFERENCE_A * level.reference:.6g}")
     lines = [f"* AZ1 prediction check at {level.corner}, vcm {level.vcm:g} V",
              f'.lib "{kit_module.library()}" {level.process}', f".temp {level.temp:g}", f".param vdd={level.vdd:g}",
-             benches.CIRCUIT.replace(".param vcm=0.65", f".param vcm={level.vcm:g}").rstrip("\n"),
-             benches.DUT, f".include {netlist_path}", benches.OPERATING_POINT.rstrip("\n"),
-             benches.ANALYSES["op"].rstrip("\n")]
+             circuit_text.rstrip("\n"), benches.DUT, f".include {netlist_path}", ".control", "op"]
 
-    # operating point: nodes and the gm of every group
+    # operating point: nodes and the bias of one finger of each group
     ports = {port for port, _ in circuit.PORTS}
     lines += [f"let node_{node} = v({node if node in ports else 'xdut.' + node})" for node in NODES]
     lines.append("print " + " ".join(f"node_{node}" for node in NODES))
+    for name, model in probes(names):
+        for quantity in PROBED:
+            lines.append(f"let probe_{name}_{quantity} = @m.xdut.{name}.m{model}[{quantity}]")
+        lines.append("print " + " ".join(f"probe_{name}_{quantity}" for quantity in PROBED))
+    lines += [benches.RESIDUAL_CHECK.rstrip("\n"), benches.ANALYSES["op"].rstrip("\n")]
+
+    # gm of every group
     for group in GM_POINTS:
         if group not in names:
             raise CheckError(f"netlist: no instance of {group}")
@@ -184,24 +202,19 @@ def deck(level, netlist_text, netlist_path):
             lines.append(f"let gm_{group.lower()} = gm_{group.lower()} + @m.xdut.{name}.m{model}[gm]")
         lines.append(f"print gm_{group.lower()}")
 
-    # bias of one finger of each group, for the lookup at the simulated bias
-    for name, model in probes(names):
-        for quantity in ("gm", "vgs", "vds", "vbs"):
-            lines.append(f"let probe_{name}_{quantity} = @m.xdut.{name}.m{model}[{quantity}]")
-        lines.append("print " + " ".join(f"probe_{name}_{quantity}" for quantity in ("gm", "vgs", "vds", "vbs")))
-
     # noise first, since the ac bench turns the input source's ac off
     lines += [benches.ANALYSES["noise"].rstrip("\n"), benches.ANALYSES["ac"].rstrip("\n")]
 
     # offset sensitivities at a tight tolerance
-    lines += ["option reltol=1e-6 vntol=1e-10", "op", "let vos_base_mv = (v(inn) - v(inp))*1e3",
-              "print vos_base_mv"]
-    for group in MATCHED:
-        source = f"@v.xdut.v{group.lower()}g[dc]"
-        lines += [f"alter {source} = {GATE_SOURCE_V:g}", "op",
-                  f"let vos_{group.lower()}_mv = (v(inn) - v(inp))*1e3",
-                  f"let out_{group.lower()}_mv = abs(v(out) - {benches.OUTPUT_V:g})*1e3",
-                  f"print vos_{group.lower()}_mv out_{group.lower()}_mv", f"alter {source} = 0"]
+    if offset:
+        lines += ["option reltol=1e-6 vntol=1e-10", "op", "let vos_base_mv = (v(inn) - v(inp))*1e3",
+                  "print vos_base_mv"]
+        for group in MATCHED:
+            source = f"@v.xdut.v{group.lower()}g[dc]"
+            lines += [f"alter {source} = {GATE_SOURCE_V:g}", "op",
+                      f"let vos_{group.lower()}_mv = (v(inn) - v(inp))*1e3",
+                      f"let out_{group.lower()}_mv = abs(v(out) - {benches.OUTPUT_V:g})*1e3",
+                      f"print vos_{group.lower()}_mv out_{group.lower()}_mv", f"alter {source} = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -215,7 +228,7 @@ def parse(log):
     return found
 
 
-def simulated(found, level, names):
+def simulated(found, level, names, offset=True):
     """Figures of one deck's log; a figure that the deck must print and did not fails the check."""
     def take(name):
         if name not in found:
@@ -229,8 +242,9 @@ def simulated(found, level, names):
                 result.figures[f"{bench}.{name}"] = take(name)
     result.nodes = {node: take(f"node_{node}") for node in NODES}
     result.gm = {group: take(f"gm_{group.lower()}") for group in GM_POINTS}
-    for name, _ in probes(names):
-        result.probes[name] = {quantity: take(f"probe_{name}_{quantity}") for quantity in ("gm", "vgs", "vds", "vbs")}
+    result.probes = operating_points(found, level, names)
+    if not offset:
+        return result
     base = take("vos_base_mv")
     for group in MATCHED:
         if take(f"out_{group.lower()}_mv") > benches.RESIDUAL_OUT_MV:
@@ -241,26 +255,51 @@ def simulated(found, level, names):
     return result
 
 
-def run(level, netlist_text, netlist_path, folder):
-    """One ngspice run in its own folder, one thread."""
+def operating_points(found, level, names):
+    """Bias of the probed finger of every group; one that ngspice did not print fails."""
+    points = {}
+    for name, _ in probes(names):
+        missing = [quantity for quantity in PROBED if f"probe_{name}_{quantity}" not in found]
+        if missing:
+            raise CheckError(f"{level.label}: ngspice printed no {', '.join(f'probe_{name}_{q}' for q in missing)}")
+        points[name] = {quantity: found[f"probe_{name}_{quantity}"] for quantity in PROBED}
+    return points
+
+
+def ngspice(folder, deck_text, label):
+    """One ngspice run in its own folder, one thread: its exit code and log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "check.sp").write_text(deck(level, netlist_text, netlist_path))
+    (folder / "check.sp").write_text(deck_text)
     try:
         done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=NGSPICE_LIMIT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{level.label}: ngspice did not finish within {NGSPICE_LIMIT_S} s") from None
+        raise CheckError(f"{label}: ngspice did not finish within {NGSPICE_LIMIT_S} s") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise CheckError(f"{level.label}: ngspice exited {done.returncode}; see {folder / 'ngspice.log'}")
+    return done.returncode, log
+
+
+def failure(code, log, label, folder):
+    """Why a run is void, or None for a clean run."""
+    if code != 0:
+        return f"{label}: ngspice exited {code}; see {folder / 'ngspice.log'}"
     for line in log.splitlines():
         if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line:
-            raise CheckError(f"{level.label}: ngspice reported {line.strip()!r}")
-    return simulated(parse(log), level, instance_names(netlist_text))
+            return f"{label}: ngspice reported {line.strip()!r}"
+    return None
+
+
+def run(level, netlist_text, netlist_path, folder, offset=True):
+    """One deck of one level; a void or failed run stops the check."""
+    code, log = ngspice(folder, deck(level, netlist_text, netlist_path, offset), level.label)
+    reason = failure(code, log, level.label, folder)
+    if reason:
+        raise CheckError(reason)
+    return simulated(parse(log), level, instance_names(netlist_text), offset)
 
 
 # offset sum of the second simulation

@@ -61,11 +61,14 @@ def rows(limits):
     return corners, found
 
 
-def judge(limits, predictions, samples_corner="tt"):
-    """One line for each row, corner and level that a prediction covers; rows with no prediction are left out."""
+def judge(limits, predictions, samples_corner="tt", stretch=True):
+    """One line for each row, corner and level that a prediction covers; rows with no prediction are left out,
+    and so are the stretch rows unless asked for."""
     _, spec = rows(limits)
     lines, unpredicted = [], []
     for row in spec:
+        if row.stretch and not stretch:
+            continue
         if not row.figure.startswith(("op.", "ac.", "noise.", "offset.")):
             unpredicted.append(row)
             continue

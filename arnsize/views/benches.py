@@ -62,9 +62,7 @@ cservo lp 0 {{servo_c}}
 
 # A residual out of range prints an error line and ends ngspice with exit code 1, and
 # sign-off voids the run on either, so no figure of it is judged.
-OPERATING_POINT = f"""\
-.control
-op
+RESIDUAL_CHECK = f"""\
 let residual_inn_mv = abs(v(inn) - v(inp))*1e3
 let residual_out_mv = abs(v(out) - {OUTPUT_V:g})*1e3
 print residual_inn_mv residual_out_mv
@@ -73,6 +71,7 @@ if residual_inn_mv > {RESIDUAL_INN_MV} | residual_out_mv > {RESIDUAL_OUT_MV}
   quit 1
 end
 """
+OPERATING_POINT = ".control\nop\n" + RESIDUAL_CHECK
 
 ANALYSES = {
     "op": """\

@@ -1,0 +1,369 @@
+"""Gate before layout, judged on parsed runs"""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from arnsize import cli, sizes
+from arnsize.az1 import check, circuit, gate
+from arnsize.az1.check import CheckError
+from arnsize.target import GATE_FIGURES, OutOfReach
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
+LIMITS = ROOT / "signoff" / "az1.limits.toml"
+LOG = ROOT / "tests" / "fixtures" / "check" / "ngspice_tt_vcm0.3.txt"
+CORNERS = (("tt", "tt", 27.0, 1.8), ("ss_hot", "ss", 125.0, 1.62), ("ff_cold", "ff", -40.0, 1.98))
+NOISE_RECORD = OutOfReach("white_noise", "ss_hot", 1.0, 45.69, "Sizing AZ1, section Gate attempts")
+
+
+def netlist():
+    text, _ = check.gate_sources(circuit.spice(sizes.load(COMMITTED)))
+    return text
+
+
+def set_line(log, name, value):
+    """The log with one printed figure replaced."""
+    changed, count = re.subn(rf"^{name} = .*$", f"{name} = {value}", log, flags=re.M)
+    assert count == 1, name
+    return changed
+
+
+def parsed(log=None, level=None, crossing=False, code=0):
+    level = level or check.Level("tt", "tt", 27.0, 1.8, 0.3)
+    return gate.outcome(level, crossing, code, log if log is not None else LOG.read_text(), netlist(),
+                        sizes.load(COMMITTED), Path("runs"))
+
+
+def corner_runs(log=None):
+    """Six corner outcomes, each the committed tt run at vcm 0.3 V relabelled."""
+    base = parsed(log)
+    return [dataclasses.replace(base, level=check.Level(name, process, temp, vdd, vcm), figures=dict(base.figures),
+                                headroom=dict(base.headroom))
+            for name, process, temp, vdd in CORNERS for vcm in (0.3, 1.0)]
+
+
+def at(runs, corner, vcm):
+    return next(item for item in runs if (item.level.corner, item.level.vcm) == (corner, vcm))
+
+
+def judge(runs, records=()):
+    verdict = gate.judge(runs, LIMITS, records)
+    print(gate.text(runs, verdict))
+    return verdict
+
+
+# the committed run
+
+def test_committed_run_passes_the_gate():
+    runs = corner_runs()
+    verdict = judge(runs)
+    assert verdict.passed and not verdict.excused
+    item = runs[0]
+    assert item.figures["ac.dc_gain_db"] == pytest.approx(94.99, abs=0.01)
+    assert item.figures["offset.sigma_mv"] == pytest.approx(0.647, abs=0.001)
+    found = check.parse(LOG.read_text())
+
+    def side(name):
+        return abs(found[f"probe_{name}_vds"]) - abs(found[f"probe_{name}_vdsat"])
+
+    assert item.headroom["sink"].value == pytest.approx(min(side("xmsa1"), side("xmsb1")), abs=1e-9)
+    assert item.headroom["degeneration"].value == pytest.approx(max(side("xmda1"), side("xmdb1")), abs=1e-9)
+
+
+def test_gate_figures_match_the_target_reader():
+    assert tuple(figure.name for figure in gate.FIGURES) == GATE_FIGURES
+
+
+# a case just past each gate figure, in both directions
+
+@pytest.mark.parametrize("figure, value, stops", [
+    ("ac.dc_gain_db", 87.99, True), ("ac.dc_gain_db", 88.01, False),
+    ("ac.ugb_mhz", 2.399, True), ("ac.ugb_mhz", 2.401, False),
+    ("noise.white_nv", 45.01, True), ("noise.white_nv", 44.99, False),
+    ("offset.sigma_mv", 1.001, True), ("offset.sigma_mv", 0.999, False),
+])
+def test_just_past_each_gate_figure(figure, value, stops):
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures[figure] = value
+    verdict = judge(runs)
+    name = next(item.name for item in gate.FIGURES if item.figure == figure)
+    assert verdict.passed is not stops
+    assert any(f"ss_hot vcm 0.30: gate {name} " in line for line in verdict.stops) is stops
+
+
+def test_predicted_88_simulated_85_5_stops():
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures["ac.dc_gain_db"] = 85.5
+    predictions = {(item.level.corner, item.level.vcm): SimpleNamespace(figures={"ac.dc_gain_db": 88.0})
+                   for item in runs}
+    verdict = gate.judge(runs, LIMITS)
+    report = gate.text(runs, verdict, predictions)
+    print(report)
+    assert not verdict.passed
+    assert "85.5 (88)" in report
+    assert any("ss_hot vcm 0.30: gate dc_gain 85.5 dB" in line for line in verdict.stops)
+
+
+# headroom
+
+def test_sink_pushed_into_triode_stops():
+    log = set_line(LOG.read_text(), "probe_xmsa1_vds", "7.0e-02")
+    verdict = judge(corner_runs(log))
+    assert not verdict.passed
+    assert any("headroom: sink (MSA1) has -10 mV" in line for line in verdict.stops)
+
+
+@pytest.mark.parametrize("vds, stops", [(0.080405 + 0.049, True), (0.080405 + 0.051, False)])
+def test_sink_just_past_50_mv(vds, stops):
+    log = set_line(LOG.read_text(), "probe_xmsa1_vds", f"{vds:.6f}")
+    assert judge(corner_runs(log)).passed is not stops
+
+
+@pytest.mark.parametrize("vds, stops", [(0.207382 + 0.001, True), (0.207382 - 0.001, False)])
+def test_degeneration_out_of_triode_stops(vds, stops):
+    log = set_line(LOG.read_text(), "probe_xmda1_vds", f"{vds:.6f}")
+    verdict = judge(corner_runs(log))
+    assert verdict.passed is not stops
+    assert any("degeneration (MDA1) is not in triode" in line for line in verdict.stops) is stops
+
+
+@pytest.mark.parametrize("first, second", [(0.060, 0.040), (0.040, 0.060)])
+def test_saturated_role_takes_its_worse_side_in_either_order(first, second):
+    points = {"xmsa1": {"vds": first, "vdsat": 0.0}, "xmsb1": {"vds": second, "vdsat": 0.0}}
+    entry = gate.headroom(points)["sink"]
+    assert entry.value == pytest.approx(0.040)
+    assert entry.device == ("MSB1" if second < first else "MSA1")
+    assert entry.missed
+
+
+@pytest.mark.parametrize("first, second", [(0.10, 0.05), (0.05, 0.10)])
+def test_degeneration_takes_its_shallower_side_in_either_order(first, second):
+    # vds below vdsat is triode; the side nearer saturation is the worse
+    points = {"xmda1": {"vds": first, "vdsat": 0.2}, "xmdb1": {"vds": second, "vdsat": 0.2}}
+    entry = gate.headroom(points)["degeneration"]
+    assert entry.value == pytest.approx(-0.10)
+    assert entry.device == ("MDA1" if first > second else "MDB1")
+    assert not entry.missed
+
+
+def test_pmos_headroom_uses_magnitudes():
+    entry = gate.headroom({"xmla1": {"vds": -0.30, "vdsat": -0.10}})["mirror"]
+    assert entry.value == pytest.approx(0.20)
+
+
+def test_lower_finger_of_a_stack_is_listed_not_judged():
+    assert gate.role_of("xmnn1s1") == ("bias_ncas_diode", gate.SATURATED)
+    assert gate.role_of("xmnn1s2") == ("bias_ncas_stack", gate.STACK)
+    entry = gate.headroom({"xmnn1s2": {"vds": 0.01, "vdsat": 0.2}})["bias_ncas_stack"]
+    assert not entry.missed
+
+
+@pytest.mark.parametrize("name", ["xmzz1", "vmpag", "xmpa"])
+def test_unknown_instance_fails(name):
+    with pytest.raises(CheckError):
+        gate.role_of(name)
+
+
+# a binding row missed on the schematic stops whatever else stands
+
+def test_binding_row_miss_stops_with_records_and_pending_rows(tmp_path, monkeypatch):
+    # a pending list that names every row, in the folder the gate runs from; the gate reads no pending list
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("az1:spec:*  every row listed\narnsize:sizing:gate  listed\n")
+    monkeypatch.chdir(tmp_path)
+    runs = corner_runs()
+    at(runs, "ff_cold", 0.3).figures["ac.rout_mohm"] = 149.0
+    at(runs, "ss_hot", 1.0).figures["noise.white_nv"] = 45.5
+    verdict = judge(runs, (NOISE_RECORD,))
+    assert not verdict.passed and not verdict.excused
+    assert any("binding row output_resistance missed: 149" in line for line in verdict.stops)
+    assert any("a record stands, but the sizing misses a binding row" in line for line in verdict.stops)
+
+
+def test_supply_current_row_is_judged():
+    runs = corner_runs()
+    at(runs, "tt", 1.0).figures["op.supply_current_ua"] = 12.01
+    assert any("binding row supply_current" in line for line in judge(runs).stops)
+
+
+def test_offset_row_is_judged_at_tt_only():
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures["offset.vos_mv"] = 4.5
+    assert judge(runs).passed
+    at(runs, "tt", 0.3).figures["offset.vos_mv"] = 4.01
+    assert any("binding row offset" in line for line in judge(runs).stops)
+
+
+# a figure out of reach
+
+@pytest.mark.parametrize("value, passes", [(45.5, True), (45.69, True), (45.70, False)])
+def test_recorded_figure_is_accepted_no_worse_than_its_best(value, passes):
+    runs = corner_runs()
+    at(runs, "ss_hot", 1.0).figures["noise.white_nv"] = value
+    verdict = judge(runs, (NOISE_RECORD,))
+    assert verdict.passed is passes
+    assert bool(verdict.excused) is passes
+
+
+def test_record_at_another_level_does_not_excuse():
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures["noise.white_nv"] = 45.5
+    assert not judge(runs, (NOISE_RECORD,)).passed
+
+
+def test_two_gate_misses_stop_even_with_two_records():
+    runs = corner_runs()
+    at(runs, "ss_hot", 1.0).figures["noise.white_nv"] = 45.5
+    at(runs, "ss_hot", 0.3).figures["noise.white_nv"] = 45.5
+    records = (NOISE_RECORD, dataclasses.replace(NOISE_RECORD, vcm=0.3))
+    verdict = judge(runs, records)
+    assert not verdict.passed and not verdict.excused
+    assert sum("only one may be out of reach" in line for line in verdict.stops) == 2
+
+
+def test_record_never_excuses_headroom():
+    log = set_line(LOG.read_text(), "probe_xmsa1_vds", "9.0e-02")
+    runs = corner_runs(log)
+    at(runs, "ss_hot", 1.0).figures["noise.white_nv"] = 45.5
+    verdict = judge(runs, (NOISE_RECORD,))
+    assert not verdict.passed and not verdict.excused
+
+
+@pytest.mark.parametrize("figure, low, value, best, passes", [
+    ("dc_gain", True, 87.0, 86.5, True), ("dc_gain", True, 86.0, 86.5, False),
+])
+def test_recorded_lower_bound_keeps_its_sense(figure, low, value, best, passes):
+    runs = corner_runs()
+    at(runs, "tt", 0.3).figures["ac.dc_gain_db"] = value
+    record = OutOfReach(figure, "tt", 0.3, best, "Sizing AZ1, section Gate attempts")
+    assert judge(runs, (record,)).passed is passes
+
+
+# missing or garbled results
+
+@pytest.mark.parametrize("name, message", [
+    ("white_nv", "void run"), ("dc_gain_db", "void run"), ("vos_base_mv", "void run"),
+    ("probe_xmsa1_vdsat", "void run"),
+    # UGB is printed only where the gain crosses 0 dB, so its absence is a missing gate figure
+    ("ugb_mhz", "ss_hot vcm 0.30: no simulated ac.ugb_mhz"),
+])
+def test_run_missing_a_figure_stops(name, message):
+    log = "\n".join(line for line in LOG.read_text().splitlines() if not line.startswith(f"{name} "))
+    runs = corner_runs()
+    runs[2] = parsed(log, runs[2].level)
+    verdict = judge(runs)
+    assert not verdict.passed
+    assert any(message in line for line in verdict.stops)
+
+
+def test_garbled_run_stops():
+    runs = corner_runs()
+    runs[0] = parsed("Circuit: az1\nwhite_nv = 4x5\nugb_mhz 3\n", runs[0].level)
+    verdict = judge(runs)
+    assert not verdict.passed
+    assert "binding rows not judged, since a corner run is void" in verdict.stops
+
+
+def test_failed_ngspice_run_stops():
+    runs = corner_runs()
+    runs[1] = parsed(LOG.read_text(), runs[1].level, code=1)
+    assert any("ngspice exited 1" in line for line in judge(runs).stops)
+
+
+def test_figure_absent_from_a_clean_run_stops():
+    runs = corner_runs()
+    del at(runs, "ff_cold", 1.0).figures["ac.ugb_mhz"]
+    verdict = judge(runs)
+    assert not verdict.passed
+
+
+def test_no_corner_run_stops():
+    assert not gate.judge([], LIMITS).passed
+
+
+# crossings are listed, never stopping
+
+def test_crossing_misses_are_listed_only():
+    runs = corner_runs()
+    level = check.Level("fs_hot_low", "fs", 125.0, 1.62, 0.3)
+    runs.append(parsed(set_line(LOG.read_text(), "probe_xmpb1_vds", "-0.1"), level, crossing=True))
+    runs.append(parsed("garbled\n", dataclasses.replace(level, vcm=1.0), crossing=True))
+    verdict = judge(runs)
+    assert verdict.passed
+    assert any("fs_hot_low vcm 0.30: headroom: input_pair (MPB1)" in line for line in verdict.crossing_misses)
+    assert any("fs_hot_low vcm 1.00: void run" in line for line in verdict.crossing_misses)
+
+
+# levels and decks
+
+def test_levels_are_corners_and_crossings_at_both_inputs(monkeypatch):
+    from arnsize import target
+
+    monkeypatch.chdir(ROOT)
+    loaded = target.load("targets/az1.yaml")
+    found = gate.levels(loaded)
+    corners = [level for level, crossing in found if not crossing]
+    assert [(level.corner, level.vcm) for level in corners] == [(name, vcm) for name, *_ in CORNERS
+                                                                for vcm in (0.3, 1.0)]
+    assert len(found) == 2 * (3 + len(loaded.crossings))
+    assert {level.reference for level, _ in found} == {0.8, 1.0, 1.2}
+
+
+@pytest.mark.parametrize("reference, line", [(1.2, "iref vdd ibias 4.8e-07"), (0.8, "iref vdd ibias 3.2e-07"),
+                                             (1.0, "iref vdd ibias 0.4u")])
+def test_deck_scales_the_reference(reference, line):
+    level = check.Level("ss_ref", "ss", 27.0, 1.8, 0.3, reference)
+    deck = check.deck(level, netlist(), Path("az1.spice"), offset=False)
+    assert line in deck.splitlines()
+    assert "alter @v.xdut.vmpag[dc]" not in deck
+
+
+def test_deck_prints_the_operating_point_before_the_servo_check():
+    deck = check.deck(check.Level("tt", "tt", 27.0, 1.8, 0.3), netlist(), Path("az1.spice"))
+    assert deck.index("print probe_xmsa1_gm") < deck.index("if residual_inn_mv")
+    assert "probe_xmsa1_vdsat" in deck
+
+
+# target records
+
+@pytest.mark.parametrize("entry, message", [
+    ("{figure: phase_margin, corner: ss_hot, vcm: 1.0, best: 40, record: x}", "is not a gate figure"),
+    ("{figure: white_noise, corner: nokit_corner, vcm: 1.0, best: 45.69, record: x}", "is not a corner"),
+    ("{figure: white_noise, corner: ss_hot, vcm: 1.0, best: 45.69}", "no record"),
+    ("{figure: white_noise, corner: ss_hot, vcm: 1.0, best: .nan, record: x}", "best must be a finite number"),
+    ("{figure: white_noise, corner: ss_hot, vcm: 1.0, best: 45.69, record: x, note: y}", "unknown keys note"),
+    ("{figure: white_noise, corner: ss_hot, vcm: 1.0, best: 45.69, record: '  '}", "record must name"),
+])
+def test_bad_record_stops_the_sizing(monkeypatch, capsys, tmp_path, entry, message):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "az1.yaml"
+    path.write_text((ROOT / "targets" / "az1.yaml").read_text() + f"\nout_of_reach:\n  - {entry}\n")
+    code = cli.main(["size", str(path), "--out", str(tmp_path / "out"), "--folder", str(tmp_path / "runs"),
+                     "--tables", str(tmp_path / "no_tables")])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 2 and message in err and "out_of_reach[0]" in err
+    assert not (tmp_path / "out").exists()
+
+
+def test_record_list_must_be_a_list(monkeypatch, tmp_path):
+    from arnsize import target
+
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "az1.yaml"
+    path.write_text((ROOT / "targets" / "az1.yaml").read_text() + "\nout_of_reach: white_noise\n")
+    with pytest.raises(target.TargetError, match="out_of_reach must be a list"):
+        target.load(path)
+
+
+def test_figure_sense():
+    gain, noise = gate.FIGURES[0], gate.FIGURES[2]
+    assert gain.missed(87.9) and not gain.missed(88.0) and gain.missed(math.nan)
+    assert noise.missed(45.1) and not noise.missed(45.0) and noise.missed(math.inf)
+    assert gain.no_worse(86.0, 85.0) and not gain.no_worse(84.0, 85.0)
+    assert noise.no_worse(45.0, 45.69) and not noise.no_worse(46.0, 45.69)

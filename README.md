@@ -23,7 +23,7 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 
 ## AZ1
 
-`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role and the miss list. The user guide's page Sizing AZ1 describes the circuit, the target file and the prediction, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`.
+`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role and the miss list. It then simulates the sized schematic in ngspice at the three corners and at every crossing of the target, at vcm 0.3 and 1.0 V, prints the headroom of every device role and the gate figures, and writes the sizes only when the gate before layout is passed at the three corners: every saturated device 50 mV above its saturation voltage, every degeneration device in triode, at least 88 dB and 2.4 MHz, at most 45 nV/rtHz and 1.0 mV of offset sigma, and every binding row met. Otherwise it stops with exit code 1. The crossings are printed and listed, never stopping it. The user guide's page Sizing AZ1 describes the circuit, the target file, the prediction and the gate, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`, and the page Crossings gives the runs at the crossings.
 
 `arnsize check design/az1/az1.sizes.yaml` holds the prediction to ngspice with one deck for each corner and input level: gm of every device, output resistance, UGB and white noise within 15 percent, the folding node within 15 mV, the offset sum within 15 percent of a second simulation from 1 mV gate sources, and the predicted miss list equal to the simulated one. `--signoff-sim` adds the logs of `signoff sim`, whose missed rows must match too. It ends with `arnsize check: PASS` or `FAIL`.
 
@@ -40,19 +40,19 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 | --- | --- | --- |
 | Supply current | at most 12 uA | 9.57 uA |
 | DC gain | at least 75 dB | 91.59 dB |
-| Output resistance | at least 150 MOhm | 851.1 MOhm |
-| Integrator ripple | at most 100 nV | 52.66 nV |
-| White noise at 100 kHz | at most 50 nV/rtHz | 45.69 nV/rtHz |
-| UGB into 2 pF | at least 2 MHz | 3.23 MHz |
-| Offset, mean and 3 sigma of 40 samples at tt | within 4 mV | 2.38 mV |
-| Phase margin (stretch) | at least 60 deg | 31.5 deg, missed |
+| Output resistance | at least 150 MOhm | 854.6 MOhm |
+| Integrator ripple | at most 100 nV | 52.64 nV |
+| White noise at 100 kHz | at most 50 nV/rtHz | 43.50 nV/rtHz |
+| UGB into 2 pF | at least 2 MHz | 3.33 MHz |
+| Offset, mean and 3 sigma of 40 samples at tt | within 4 mV | 1.72 mV |
+| Phase margin (stretch) | at least 60 deg | 26.7 deg, missed |
 
 These are schematic figures from the runs named on that page. No row is judged after extraction yet, because the OTA has no layout.
 
 | View | State |
 | --- | --- |
 | Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
-| Schematic simulation | every binding row met at three corners; the gate before layout missed for noise |
+| Schematic simulation | every binding row and the gate before layout met at three corners; misses at four crossings listed in signoff/pending |
 | Prediction check | gm, output resistance, UGB and white noise within 15 percent of ngspice, folding node within 15 mV, offset sum within 15 percent, miss lists equal |
 | Layout, DRC, LVS, extraction | not started for the whole OTA; the input pair alone is drawn |
 
