@@ -198,6 +198,10 @@ def load(path):
             raise TargetError(f"{path}: crossings must be a list")
         extra["crossings"] = tuple(_crossing(entry, f"{path}: crossings[{index}]")
                                    for index, entry in enumerate(entries))
+        names = [crossing.name for crossing in extra["crossings"]]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise TargetError(f"{path}: crossings name {', '.join(repeated)} more than once")
     if "out_of_reach" in data:
         entries = data["out_of_reach"]
         if not isinstance(entries, list):

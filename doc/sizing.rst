@@ -195,7 +195,8 @@ signoff/pending (user guide, page Crossings).
 
 In the run of ``make az1`` on 2026-12-23 (``arnsize size targets/az1.yaml``,
 26 decks, 40 s on eight cores and 161 CPU-seconds), the committed sizing
-passed the gate at every corner and level:
+passed the gate at every corner and level. In CI, on two cores, the same runs
+take 78 s of wall time (stage size of ``make test``).
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +467,5 @@ Two planted faults guard the check and the output resistance row. With the
 table lookup's gate and drain voltage axes swapped, no prediction can be made
 and the lookup at the simulated bias misses by up to 3000 percent, so the check
 fails. With the NMOS cascodes at the kit's least length of 0.15 um, the output
-resistance fell to 54 to 128 MOhm on the earlier sizing, below its 150 MOhm
-limit at every corner, and sign-off's faults check runs the patch on every
-sizing.
+resistance falls to 47.3 to 127.0 MOhm, below its 150 MOhm limit at every
+corner and level (sign-off's faults check in the CI run of 2026-12-23).

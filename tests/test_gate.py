@@ -367,3 +367,53 @@ def test_figure_sense():
     assert noise.missed(45.1) and not noise.missed(45.0) and noise.missed(math.inf)
     assert gain.no_worse(86.0, 85.0) and not gain.no_worse(84.0, 85.0)
     assert noise.no_worse(45.0, 45.69) and not noise.no_worse(46.0, 45.69)
+
+
+def test_crossing_names_stay_apart(monkeypatch, tmp_path):
+    from arnsize import target
+
+    monkeypatch.chdir(ROOT)
+    text = (ROOT / "targets" / "az1.yaml").read_text()
+    path = tmp_path / "az1.yaml"
+    path.write_text(text.replace("{name: ff_hot_low,", "{name: ss_cold_low,"))
+    with pytest.raises(target.TargetError, match="crossings name ss_cold_low more than once"):
+        target.load(path)
+    path.write_text(text.replace("{name: ff_hot_low,", "{name: ss_hot,"))
+    with pytest.raises(CheckError, match="has the name of a corner"):
+        gate.levels(target.load(path))
+
+
+# the tool writes sizes only past the gate
+
+@pytest.mark.parametrize("noise, code", [(45.5, 1), (44.5, 0)])
+def test_size_writes_sizes_only_past_the_gate(monkeypatch, capsys, tmp_path, noise, code):
+    # the gate's runs are replaced by the committed run relabelled, so no ngspice starts
+    tables = ROOT / "build" / "tables"
+    if not tables.exists():
+        pytest.fail(f"{tables} is missing; run 'make tables' before the tests")
+    runs = corner_runs()
+    at(runs, "ss_hot", 1.0).figures["noise.white_nv"] = noise
+    monkeypatch.setattr(gate, "run", lambda *args, **kwargs: runs)
+    monkeypatch.chdir(ROOT)
+    report = tmp_path / "report.txt"
+    result = cli.main(["size", "targets/az1.yaml", "--out", str(tmp_path / "out"), "--folder", str(tmp_path / "runs"),
+                       "--tables", str(tables), "--report", str(report)])
+    out, err = capsys.readouterr()
+    print(out[-3000:], err)
+    assert result == code
+    written = tmp_path / "out" / "az1.sizes.yaml"
+    assert written.exists() is (code == 0)
+    assert ("gate: STOPPED" in report.read_text()) is (code == 1)
+    if code == 0:
+        assert written.read_text() == COMMITTED.read_text()
+    else:
+        assert "no sizes were written" in err
+
+
+def test_headroom_table_orders_roles_and_marks_misses():
+    log = set_line(LOG.read_text(), "probe_xmsa1_vds", "7.0e-02")
+    report = gate.text(corner_runs(log), judge(corner_runs(log)))
+    lines = report.splitlines()
+    roles = [line.split()[0] for line in lines[lines.index("corners, vcm 0.3 V") + 2:] if line.strip()][:4]
+    assert roles == ["tail", "input_pair", "sink", "degeneration"]
+    assert any(line.startswith("sink") and line.split()[1] == "-10*" for line in lines)

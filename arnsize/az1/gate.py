@@ -136,6 +136,8 @@ def levels(target):
         found += [(check.Level(corner.name, corner.process, corner.temp, supplies[corner.name], vcm), False)
                   for vcm in target.vcm_v]
     for crossing in target.crossings:
+        if crossing.name in supplies:
+            raise CheckError(f"crossing {crossing.name!r} has the name of a corner of {target.limits}")
         found += [(check.Level(crossing.name, crossing.process, crossing.temp, crossing.vdd, vcm,
                                crossing.reference), True) for vcm in target.vcm_v]
     return found
@@ -179,7 +181,7 @@ def run(sizes, target, folder, jobs=None, progress=print):
 
     def work(item):
         level, crossing = item
-        where = folder / f"{level.folder}_ref{level.reference:g}" if level.reference != 1.0 else folder / level.folder
+        where = folder / level.folder
         code, log = check.ngspice(where, check.deck(level, text, netlist.resolve(), offset=not crossing), level.label)
         result = outcome(level, crossing, code, log, text, sizes, where)
         state = f"void ({result.void})" if result.void else "simulated"
@@ -249,14 +251,13 @@ def judge(outcomes, limits, records=()):
     # gate figures, one of which a record may show out of reach
     misses = []
     for item in corners:
+        if item.void:
+            continue
         for figure in FIGURES:
-            value = item.figures.get(figure.figure, math.nan)
-            if item.void:
-                continue
             if figure.figure not in item.figures:
                 verdict.stops.append(f"{item.level.label}: no simulated {figure.figure}")
-            elif figure.missed(value):
-                misses.append((figure, item.level, value))
+            elif figure.missed(item.figures[figure.figure]):
+                misses.append((figure, item.level, item.figures[figure.figure]))
     headroom_missed = any(entry.missed for item in corners for entry in item.headroom.values())
     for figure, level, value in misses:
         where = f"{level.label}: gate {figure.name} {value:.4g} {figure.unit}, limit {figure.limit}"

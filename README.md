@@ -49,6 +49,8 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 
 These are schematic figures from the runs named on that page. No row is judged after extraction yet, because the OTA has no layout.
 
+Two runs are kept outside CI, each a script that exits non-zero on a run it cannot read: `python3 tests/runs/offset_means.py` runs the offset bench's 40 fixed-seed mismatch samples at tt at vcm 0.3 and 1.0 V and holds their means within 1 mV of each other, and `python3 tests/runs/crossing_sweep.py` steps vcm at ss and sf, 1.62 V, -40 C until the gain falls below 75 dB. The user guide's pages Design review and Crossings give their results.
+
 | View | State |
 | --- | --- |
 | Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
