@@ -163,9 +163,11 @@ and 11.47 uA at ff, 27 C, 1.8 V), so the supply row holds at those crossings.
 The hot crossings at the low supply
 -----------------------------------
 
-At fs, 1.62 V and 125 C the input pair's source-gate voltage is 0.19 V, so at
-vcm 0.3 V its common source sits only 0.49 V above ground, and the folding
-node must sit below about 0.33 V for the pair to keep 50 mV of headroom. The
+At fs, 1.62 V and 125 C the input pair's source-gate voltage is 0.199 V and
+its saturation voltage 0.117 V (tests/test_gate_built.py in ``make test``,
+2026-12-23), so at vcm 0.3 V its common source sits only 0.50 V above ground,
+and the folding node must sit below about 0.33 V for the pair to keep 50 mV of
+headroom. The
 folding node is held up by the sink's saturation voltage and the degeneration
 drop that buys the noise. In the committed sizing the input device is 9 mV
 into triode there and the gain falls to 60 dB. At ff, 1.62 V and 125 C the pair

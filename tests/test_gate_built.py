@@ -49,7 +49,7 @@ def runs(tmp_path_factory):
         found = dict(pool.map(work, levels().values()))
     for name, item in found.items():
         assert not item.void, f"{name}: {item.void}"
-    print("\n".join(gate._headroom_table(list(found.values()), "headroom in mV, vcm 0.3 V")))
+    print("\n".join(gate.headroom_table(list(found.values()), "headroom in mV, vcm 0.3 V")))
     return found
 
 

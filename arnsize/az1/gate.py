@@ -303,7 +303,7 @@ def judge(outcomes, limits, records=()):
 
 # report
 
-def _headroom_table(outcomes, title):
+def headroom_table(outcomes, title):
     order = [name for role, _, _ in ROLES for name in (role, role.replace("_diode", "_stack"))]
     roles = sorted({role for item in outcomes for role in item.headroom}, key=order.index)
     labels = [item.level.corner for item in outcomes]
@@ -327,10 +327,10 @@ def text(outcomes, verdict, predictions=None):
     corners = [item for item in outcomes if not item.crossing]
     crossings = [item for item in outcomes if item.crossing]
     for vcm in sorted({item.level.vcm for item in outcomes}):
-        out += [""] + _headroom_table([item for item in corners if item.level.vcm == vcm],
+        out += [""] + headroom_table([item for item in corners if item.level.vcm == vcm],
                                       f"corners, vcm {vcm:g} V")
         if crossings:
-            out += [""] + _headroom_table([item for item in crossings if item.level.vcm == vcm],
+            out += [""] + headroom_table([item for item in crossings if item.level.vcm == vcm],
                                           f"crossings, vcm {vcm:g} V")
 
     # figures, simulated beside predicted
