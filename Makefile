@@ -9,8 +9,13 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# The kit's symbols write their drain and source areas only outside LVS mode, and netgen's setup
+# for the kit drops those properties, so one netlist serves the benches and LVS.
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
-	--tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+# Each kit device spans continuation lines, which are joined so that an instance is one line.
+UNWRAP := awk '/^\+/ { sub(/^\+[ \t]*/, ""); line = line " " $$0; next } NR > 1 { print line } { line = $$0 } END { print line }'
 
 DESIGN := design/az1
 BUILD := build/az1
@@ -50,9 +55,11 @@ views:
 # netlist's own lines are checked instead of that code.
 netlists:
 	mkdir -p $(BUILD) $(HOME)/.xschem
-	$(XSCHEM) -o $(BUILD) -N az1.spice $(DESIGN)/az1.sch > $(BUILD)/az1.spice.log 2>&1 \
+	$(XSCHEM) -o $(BUILD) -N az1.raw.spice $(DESIGN)/az1.sch > $(BUILD)/az1.spice.log 2>&1 \
 		|| { cat $(BUILD)/az1.spice.log; exit 1; }
+	$(UNWRAP) $(BUILD)/az1.raw.spice > $(BUILD)/az1.spice
 	grep -q '^.subckt az1 vdd vss inp inn out ibias$$' $(BUILD)/az1.spice
+	grep -q '^.ends$$' $(BUILD)/az1.spice
 	for bench in $(BENCHES); do \
 		( cd $(DESIGN) && xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 			--tcl 'set undo_type memory' -o $(CURDIR)/$(BUILD) -N tb_az1_$$bench.spice tb_az1_$$bench.sch ) \
@@ -89,9 +96,11 @@ pair-lef: pair-gds
 
 pair-netlist:
 	mkdir -p $(BUILD) $(HOME)/.xschem
-	$(XSCHEM) -o $(BUILD) -N $(PAIR).spice $(DESIGN)/$(PAIR).sch > $(BUILD)/$(PAIR).spice.log 2>&1 \
+	$(XSCHEM) -o $(BUILD) -N $(PAIR).raw.spice $(DESIGN)/$(PAIR).sch > $(BUILD)/$(PAIR).spice.log 2>&1 \
 		|| { cat $(BUILD)/$(PAIR).spice.log; exit 1; }
+	$(UNWRAP) $(BUILD)/$(PAIR).raw.spice > $(BUILD)/$(PAIR).spice
 	grep -q '^.subckt $(PAIR) ' $(BUILD)/$(PAIR).spice
+	grep -q '^.ends$$' $(BUILD)/$(PAIR).spice
 	echo "xschem: wrote $(BUILD)/$(PAIR).spice"
 
 # The predictions against the schematic's own runs, and the rows that signoff sim misses on it;

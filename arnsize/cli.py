@@ -41,14 +41,12 @@ def cmd_size(args):
     (folder / name).write_text(sizing.sizes_text(target, devices))
     sizes = sizes_module.load(folder / name)
     supplies, wanted = report.levels(target.limits, target.vcm_v)
-    predictions = {}
-    for corner_name, vcm in wanted:
-        tables = predict.Tables(args.tables, corners[corner_name], target.kit)
-        condition = predict.Condition(corner_name, supplies[corner_name], vcm)
-        predictions[(corner_name, vcm)] = predict.predict(sizes, tables, condition, target.output_v,
-                                                          target.load_pf * 1e-12)
+    tables = predict.open_tables(args.tables, corners, sizes, target.kit)
+    conditions = [predict.Condition(corner_name, supplies[corner_name], vcm) for corner_name, vcm in wanted]
+    predictions, timed = predict.predict_all(sizes, tables, conditions, target.output_v, target.load_pf * 1e-12,
+                                             timed_vcm=target.vcm_v)
     lines, unpredicted = report.judge(target.limits, predictions)
-    text = report.text(lines, unpredicted, predictions)
+    text = report.text(lines, unpredicted, predictions) + "\n" + predict.benchmark_text(*timed)
     print(text, end="", flush=True)
 
     # the gate before layout, on ngspice runs of the sized schematic

@@ -57,7 +57,8 @@ Runs at each crossing
 every crossing and at vcm 0.3 and 1.0 V, beside the three corners, and prints
 each crossing's headroom table and misses without stopping (user guide, page
 Sizing AZ1, section The gate before layout). The figures below come from the
-run of ``make az1`` on 2026-12-23 for the committed sizes.
+run of ``arnsize size targets/az1.yaml`` on 2026-12-23 for the committed sizes,
+with the junction areas in the cell netlist.
 
 .. list-table::
    :header-rows: 1
@@ -70,90 +71,90 @@ run of ``make az1`` on 2026-12-23 for the committed sizes.
      - Misses
    * - ss_cold_low, 0.3 V
      - 9.54
-     - 95.52
-     - 4.39
-     - 27.52
+     - 95.53
+     - 4.26
+     - 27.51
      - a bias sink (MCS1) 4 mV into triode
    * - ss_cold_low, 1.0 V
      - 9.49
-     - 61.86
-     - 0.861
-     - 149.1
+     - 61.85
+     - 0.858
+     - 149.0
      - above the input range (tail 66 mV into triode), every gain, noise and
        UGB row
    * - ff_hot_low, 0.3 V
      - 9.57
-     - 77.50
-     - 2.87
+     - 77.48
+     - 2.79
      - 44.79
-     - ripple 266.8 nV against 100 nV, gain under the gate's 88 dB
+     - ripple 267.4 nV against 100 nV, gain under the gate's 88 dB
    * - ff_hot_low, 1.0 V
      - 9.57
-     - 94.51
-     - 3.19
-     - 45.01
-     - noise over the gate's 45 nV/rtHz
+     - 94.52
+     - 3.11
+     - 45.00
+     - noise over the gate's 45 nV/rtHz (printed as 45 to four digits)
    * - ss_ref_high, 0.3 and 1.0 V
      - 11.48
      - 96.24
-     - 4.52
-     - 32.18
+     - 4.41
+     - 32.17
      - none
    * - ss_ref_low, 0.3 and 1.0 V
      - 7.65
      - 95.23
-     - 3.13
+     - 3.05
      - 38.44
      - none
    * - ff_ref_high, 0.3 and 1.0 V
      - 11.47
      - 94.18
-     - 4.30
-     - 33.60
+     - 4.21
+     - 33.59
      - none
    * - ff_ref_low, 0.3 and 1.0 V
      - 7.65
-     - 93.37
-     - 2.98
+     - 93.38
+     - 2.92
      - 39.86
      - none
    * - sf_hot_low, 0.3 and 1.0 V
      - 9.57
      - 93.16
-     - 3.27
-     - 43.40
+     - 3.18
+     - 43.39
      - none
    * - sf_cold_low, 0.3 V
      - 9.53
-     - 94.22
-     - 4.32
-     - 27.09
+     - 94.23
+     - 4.22
+     - 27.08
      - a bias sink (MCS1) 16 mV into triode
    * - sf_cold_low, 1.0 V
      - 9.44
-     - 48.56
-     - 0.312
-     - 398.2
+     - 48.55
+     - 0.311
+     - 397.8
      - above the input range (tail 70 mV into triode), every gain, noise and
        UGB row and the output resistance
    * - fs_hot_low, 0.3 V
      - 9.57
-     - 60.17
-     - 1.62
-     - 58.66
+     - 60.15
+     - 1.60
+     - 58.71
      - input pair 9 mV into triode, every gain, noise and UGB row and the
-       output resistance (49.85 MOhm)
+       output resistance (49.78 MOhm)
    * - fs_hot_low, 1.0 V
      - 9.57
-     - 95.45
-     - 3.22
-     - 45.72
+     - 95.46
+     - 3.12
+     - 45.71
      - noise over the gate's 45 nV/rtHz
    * - fs_cold_low, 0.3 and 1.0 V
      - 9.55
      - 95.00
-     - 4.10
-     - 30.85
+     - 4.01
+     - 30.84
      - none
 
 Where a row gives both levels, each figure is the worse of the two. The

@@ -6,8 +6,10 @@ had no part in the architecture. Each reviewer hunted one kind of failure
 (ordinary operation, limits with errors and mode changes, or budgets). This
 document keeps the review's findings together with the state of each: the
 fifteen findings of the first two rounds, findings 16 to 20 of the third
-round, which read the noise model, and findings 21 to 25 of the fourth
-round. A finding is closed only by a named run
+round, which read the noise model, findings 21 to 25 of the fourth round,
+findings 26 to 32 of the fifth round, which read the linear prediction, the
+search and the layout cells, and findings 33 to 36 of the sixth round, which
+read the output compensation capacitor. A finding is closed only by a named run
 whose output is summarised here.
 
 The figures in the failing cases come from the review's own ngspice runs of the
@@ -215,10 +217,10 @@ Second round
        both hot crossings, vcm 0.3 (schematic, crossings outside CI).
      - open: the headroom table of ``arnsize size`` and the gate runs of
        tests/test_gate_built.py (section Gate runs) show every saturated device
-       at least 71 mV above its saturation voltage and every degeneration in
+       at least 72 mV above its saturation voltage and every degeneration in
        triode at the three corners, 73 mV at least at ss_hot, vcm 0.3 V, and
        the input pair 70 mV above at ff, 1.62 V, 125 C. At fs, 1.62 V, 125 C
-       the pair is 9 mV into triode and the gain falls to 60.17 dB, which
+       the pair is 9 mV into triode and the gain falls to 60.15 dB, which
        stands in signoff/pending.
    * - 8
      - With boosted NMOS cascodes, the short-cascode patch on them catches
@@ -541,6 +543,100 @@ drop), and that no limit or gate number changed.
      - open: release 3 is not built. AZ1 uses no res_xhigh_po, and the noise
        model has no input for the resistor yet (signoff/pending).
 
+Fifth round: linear prediction, search and the layout cells
+-----------------------------------------------------------
+
+One reviewer read the requirements and the architecture after the small-signal
+figures moved to one linear circuit of the tables, the junction areas moved
+into the schematic netlist, and a search and the layout cells were planned,
+and ran single-device ngspice decks at three corners and one Magic extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 26
+     - A linear circuit of two-terminal capacitors leaves out the
+       transcapacitances. In saturation cdg is large and cgd nearly zero, so
+       the drain current lags gm by 3 to 5 degrees a device at 2.4 MHz and the
+       phase margin would be predicted 8 to 11 degrees high.
+     - serious
+     - The tables hold the whole capacitance matrix and the linear circuit
+       stamps every entry.
+     - One finger of each model against an ac run, within 0.3 degrees; the
+       phase margin within 5 degrees at three corners and both vcm.
+     - closed by tests/test_tables_simulated.py on the tables of 2026-12-23
+       (+0.09 and +0.05 degrees) and by ``make check`` of 2026-12-23 (phase
+       margin within 2.9 degrees at the six points, section Linear
+       prediction runs).
+   * - 27
+     - A search filter with the prediction's tolerance added discards every
+       sizing between 39 and 45 nV/rtHz.
+     - serious
+     - The filter uses the gate itself, with further candidates simulated
+       when too few survive.
+     - A search where no candidate meets the predicted gate, and one where
+       the simulated few all fail.
+     - open: the search is not built.
+   * - 28
+     - With the search inside ``arnsize size``, the swapped-axes fault would
+       stop the tool before the prediction check runs.
+     - serious
+     - The fault rebuilds nothing and runs the check on the committed sizes.
+       A bias that does not settle is a failed prediction, and a candidate
+       that does not settle is rejected and counted.
+     - The faults check catches swapped_table_axes with its message.
+     - open for the search. In ``signoff run signoff/az1.toml`` of 2026-12-23
+       the fault was caught ("outside their tolerance") without a rebuild, and
+       tests/test_prediction_built.py applies its patch to a copy, where all
+       eight levels end as failed predictions and none crashes.
+   * - 29
+     - The block's p-tap ring would pass a ring check with the pair's own
+       n-tap ring removed.
+     - minor
+     - The guard ring is n-tap inside the pair's n-well, closed around every
+       gate.
+     - The missing-ring fault with the block ring present must fail.
+     - open: the device cells are not drawn.
+   * - 30
+     - A group cell without taps fails LVS on its own.
+     - minor
+     - Each cell draws its own p-tap and n-tap tied to its labelled rail.
+     - DRC and LVS of every cell in sign-off.
+     - open: the device cells are not drawn.
+   * - 31
+     - A table swept at nf = 1 gives a finger twice the drain area of a
+       finger with shared diffusion.
+     - minor
+     - The schematic draws every finger as its own nf = 1 instance, as the
+       table does, and extraction takes its junctions from the layout.
+     - Figures before and after extraction at the three corners.
+     - open: AZ1 has no layout.
+   * - 32
+     - The search was missing from the CI budget, and a random stream or an
+       unstated tie-break could change the written sizes.
+     - minor
+     - Unscrambled low-discrepancy candidates, ties to the lower index, sizes
+       on the kit's grid.
+     - A second search writes identical sizes.
+     - open: the search is not built.
+
+Sixth round: the output compensation capacitor
+----------------------------------------------
+
+One reviewer read the architecture with a compensation capacitor at the output, chosen
+by the search, and ran the kit's capacitor at each corner's passives setting.
+Findings 33 to 36 (the kit's capacitor against an ideal one, the capacitor
+left out of the sampled choices, no bottom-plate term, and the generator's
+2 um clamp) are all open, because AZ1 has no compensation capacitor and the
+search that would choose it is not built.
+
 Runs made so far
 ----------------
 
@@ -682,6 +778,62 @@ The means lie 0.002 mV apart, and the extremes equal the ones that
 ``signoff sim signoff/az1.toml offset --schematic`` printed in ``make check``
 on the same day. ``python3 tests/runs/crossing_sweep.py`` made the vcm sweep of
 finding 15 (user guide, page Crossings).
+
+Linear prediction runs
+----------------------
+
+The cell netlist build/az1/az1.spice was written by xschem in LVS mode, where
+the kit's symbols leave out the drain and source areas. It is now written
+outside LVS mode with its continuation lines joined, so every finger carries
+the areas and perimeters of its symbol (tests/test_netlist_areas.py finds them
+on all 117 instances). The pair's LVS in ``signoff run signoff/az1.toml --only
+lvs`` matched 3 devices and 6 ports with either netlist, because netgen's setup
+for the kit drops those properties. ``signoff sim signoff/az1.toml ac
+--schematic`` on the committed sizes (2026-12-23) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vcm
+     - Without areas: UGB, phase margin
+     - With areas: UGB, phase margin
+   * - ss_hot, 0.3 V
+     - 3.328 MHz, 26.75 deg
+     - 3.191 MHz, 23.25 deg
+   * - ss_hot, 1.0 V
+     - 3.332 MHz, 31.42 deg
+     - 3.228 MHz, 28.23 deg
+   * - tt, 0.3 V
+     - 3.783 MHz, 28.96 deg
+     - 3.674 MHz, 25.95 deg
+   * - tt, 1.0 V
+     - 3.754 MHz, 33.03 deg
+     - 3.666 MHz, 30.31 deg
+   * - ff_cold, 0.3 V
+     - 4.259 MHz, 28.30 deg
+     - 4.161 MHz, 25.93 deg
+   * - ff_cold, 1.0 V
+     - 4.228 MHz, 31.99 deg
+     - 4.147 MHz, 29.82 deg
+
+The DC gain and the output resistance moved by less than 0.03 percent. The
+review's 31.5 and 28.2 degrees were measured on the sizing before attempt 1 of
+the gate, and the drop of 3.3 degrees is about the same on today's sizing.
+
+The prediction then moved from pole formulas to one linear circuit of the
+whole OTA with every entry of each finger group's capacitance matrix (user
+guide, page Sizing AZ1, section Predicted and simulated loop). In ``make
+check`` of 2026-12-23 all 330 comparisons, the phase margin among them, were
+within tolerance, with the phase margin 2.9 degrees low at most (ss_hot,
+vcm 1.0 V) and the UGB 2.8 percent high at most. The pole formulas had
+predicted 50.6 degrees at ss_hot, vcm 0.3 V, where the schematic without areas
+gave 26.7.
+
+The hand calculation of tests/test_benches.py that holds the bench's UGB to
+gm over the 2 pF load within 10 percent now misses, at 11.1 percent under it
+(3.674 against 4.132 MHz at tt, vcm 0.3 V), because the poles and zeros near
+the UGB lower the gain there while the output node adds only about 9 fF. It
+stays in the tests as a listed miss (strict xfail).
 
 How a finding is closed
 -----------------------

@@ -118,16 +118,37 @@ The tool solves the node voltages from the tables with the mirrors taken as
 ideal: the reference diode and its degeneration drop, the bias diodes (a series
 stack finger by finger, its lower fingers in triode), the folding nodes under
 the NMOS cascodes, the mirror gate and the common source of the pair at each
-input level. It then reads every device's operating point and forms the output
-resistance, the DC gain, the UGB into the load with the folding-node pole and
-the mirror's pole and zero, the input-referred noise from each device's white
-and 1/f drain noise, and the offset from each matched pair's threshold spread
-and transconductance.
+input level.
 
-The pair's output conductance is counted once at the folding node. Half of it
-loads the folding node directly, since the source of the input device sees the
-other device's 1/gm, and the other device returns the other half to the output
-through the mirror.
+The small-signal figures then come from one linear circuit of the whole OTA.
+Every finger group of the schematic, bias legs included, becomes gm, gds and
+gmb with its whole capacitance matrix and its junctions, each read from the
+tables at the group's own bias, and a series stack keeps its inner node. inp
+is driven, inn is held at its bias as the benches' servo holds it, the rails
+are grounded and the 2 pF load sits on out. The node equations are solved over
+frequency with NumPy. The DC gain and the phase are read at 0.1 Hz and above,
+as the ac bench reads them, the UGB is the first fall of the gain through
+0 dB, and the output resistance is the impedance at out at 0.1 Hz with the
+inputs held. Each device's white and 1/f drain noise is carried to out through
+the same equations and referred to the input by the gain. The offset still
+comes from each matched pair's threshold spread and transconductance.
+
+The report lists the poles and zeros of the circuit below ten times the UGB at
+each corner and input level. Many poles sit beside a zero of nearly the same
+frequency, so they hardly touch the loop. At ss_hot, vcm 0.3 V the run of
+``arnsize size targets/az1.yaml`` on 2026-12-23 shows the dominant pole at
+92.5 Hz, and the poles at 147 kHz, 724 kHz, 1.55 MHz and -2.92 +/- j2.43 MHz
+each beside a zero. What remains below the UGB's tenfold is a real pole at
+5.41 MHz, a complex pair of poles at -2.78 +/- j7.99 MHz, a complex pair of
+zeros at 0.056 +/- j11.4 MHz, which lies just in the right half-plane, a zero
+in the right half-plane at 12.7 MHz, and poles from 10 to 24 MHz with their
+zeros beside them.
+
+At the end of its report the tool prints the CPU time of the six predictions
+at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, measured after the tables are
+loaded. In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 they took
+1517 ms, against a budget of 20 ms, most of it in the bias solve's inversions
+of the tables. The figure stands in signoff/pending.
 
 The gate before layout
 ----------------------
@@ -193,9 +214,9 @@ The crossings are printed with their own headroom table and every miss, as
 ``crossing miss`` lines, and never stop the tool. Each is mended or listed in
 signoff/pending (user guide, page Crossings).
 
-In the run of ``make az1`` on 2026-12-23 (``arnsize size targets/az1.yaml``,
-26 decks, 40 s on eight cores and 161 CPU-seconds), the committed sizing
-passed the gate at every corner and level. In CI, on two cores, the same runs
+In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 (26 decks, 50 s
+on six workers and 228 CPU-seconds, with the junction areas in the cell
+netlist), the committed sizing passed the gate at every corner and level. In CI, on two cores, the same runs
 take 78 s of wall time (stage size of ``make test``).
 
 .. list-table::
@@ -208,21 +229,21 @@ take 78 s of wall time (stage size of ``make test``).
    * - DC gain, at least 88 dB
      - 91.59 dB
      - ss_hot, 0.3 V
-     - 91.82 dB
+     - 91.60 dB
    * - UGB, at least 2.4 MHz
-     - 3.33 MHz
+     - 3.19 MHz
      - ss_hot, 0.3 V
-     - 2.99 MHz
+     - 3.26 MHz
    * - white noise, at most 45 nV/rtHz
-     - 43.50 nV/rtHz
+     - 43.49 nV/rtHz
      - ss_hot, 1.0 V
-     - 42.48 nV/rtHz
+     - 42.55 nV/rtHz
    * - offset sigma, at most 1.0 mV
      - 0.686 mV
      - ff_cold, 1.0 V
      - 0.671 mV
    * - least headroom of a saturated device
-     - 71 mV (sink)
+     - 72 mV (sink)
      - ff_cold, 1.0 V
      - 
    * - shallowest degeneration
@@ -276,7 +297,9 @@ Each attempt below was run with ``arnsize size`` on a copy of the target
        ff_cold, vcm 1.0 V)
      - stops on headroom
 
-Attempt 1 met the gate as the prediction expected (noise 4.8 percent lower
+The attempts ran before the cell netlist carried the junction areas. With
+them, attempt 1 gives 3.19 MHz and a phase margin of 23.2 to 30.3 degrees,
+and still passes the gate. Attempt 1 met the gate as the prediction expected (noise 4.8 percent lower
 against 4.9 percent predicted). It costs 4 to 5 degrees of phase margin, a
 stretch row that was already missed, because the smaller cascode branches
 move the mirror and cascode poles down. Attempt 2 asked whether a denser NMOS
@@ -290,9 +313,10 @@ Schematic runs
 --------------
 
 The table gives the figures of ``signoff sim signoff/az1.toml BENCH --schematic``
-for the committed sizes (``make check``, 2026-12-23), with the worst corner and
-level of each row, beside the tool's prediction at the same point
-(``arnsize size targets/az1.yaml``, same day).
+for the committed sizes (``make check``, 2026-12-23, on the cell netlist with
+its junction areas), with the worst corner and level of each row, beside the
+tool's prediction at the same point (``arnsize size targets/az1.yaml``, same
+day).
 
 .. list-table::
    :header-rows: 1
@@ -311,27 +335,27 @@ level of each row, beside the tool's prediction at the same point
      - at least 75 dB
      - 91.59 dB
      - ss_hot, 0.3 V
-     - 91.82 dB
+     - 91.60 dB
    * - output resistance
      - at least 150 MOhm
-     - 854.6 MOhm
+     - 854.4 MOhm
      - ss_hot, 0.3 V
-     - 854.9 MOhm
+     - 855.0 MOhm
    * - integrator ripple
      - at most 100 nV
-     - 52.64 nV
+     - 52.66 nV
      - ss_hot, 0.3 V
-     - 51.27 nV
+     - 52.58 nV
    * - white noise
      - at most 50 nV/rtHz
-     - 43.50 nV/rtHz
+     - 43.49 nV/rtHz
      - ss_hot, 1.0 V
-     - 42.48 nV/rtHz
+     - 42.55 nV/rtHz
    * - UGB into 2 pF
      - at least 2 MHz
-     - 3.33 MHz
+     - 3.19 MHz
      - ss_hot, 0.3 V
-     - 2.99 MHz
+     - 3.26 MHz
    * - offset, mean and 3 sigma
      - within 4 mV
      - 1.72 mV (sigma 0.56 mV)
@@ -339,19 +363,19 @@ level of each row, beside the tool's prediction at the same point
      - 1.95 mV (sigma 0.65 mV)
    * - phase margin (stretch)
      - at least 60 deg
-     - 26.7 deg
+     - 23.2 deg
      - ss_hot, 0.3 V
-     - 50.6 deg
+     - 25.0 deg
    * - 1/f corner (stretch)
      - at most 10 kHz
      - 4.84 kHz
      - ff_cold, 1.0 V
-     - 4.84 kHz
+     - 4.85 kHz
    * - DC gain at the range edges (stretch)
      - at least 75 dB
-     - 83.79 dB
+     - 83.78 dB
      - tt, 0.0 V
-     - 84.41 dB
+     - 83.88 dB
 
 Every binding row is met on the schematic at the three corners and both input
 levels, and so is the gate before layout.
@@ -360,10 +384,10 @@ Note that the ac bench's servo sensed the output through its 1 GOhm resistor
 until the second release of the benches, so the resistor loaded the output.
 Every output resistance and DC gain measured before then reads low.
 
-The phase margin is predicted about 24 degrees too high, because the
-prediction leaves out poles that the schematic shows near the UGB. At the range
-edges the tail (1.3 V) or the input pair (0.0 V) leaves saturation, which the
-prediction does not model. Neither figure is held by the prediction check.
+At the range edges the tail (1.3 V) or the input pair (0.0 V) leaves
+saturation. The bias solve does not model that, so the gain at 1.3 V is
+predicted 11.8 dB high (95.91 against 84.09 dB), and the range-edge figures are
+not held by the prediction check.
 
 The mirror devices are 24 um2 each, under the 64 um2 of Architecture's starting
 budget, because their gate capacitance sets the pole that limits the phase
@@ -373,6 +397,55 @@ margin. The offset still meets the gate, with 0.56 mV of sigma in the
 A first sizing with cascode branches of 0.6 uA and an 8 um NMOS cascode gave a
 phase margin of only 3.6 to 8.4 deg. The committed sizing keeps 0.6 uA
 branches with 4 um cascodes.
+
+Predicted and simulated loop
+----------------------------
+
+The table holds the linear circuit's prediction beside the schematic's ac
+analysis at the six points that the prediction check holds. The predicted
+figures come from the report of ``arnsize size targets/az1.yaml`` and the
+simulated ones from its gate runs (2026-12-23, junction areas in the cell
+netlist). The phase margins and UGBs of ``arnsize check`` in ``make check`` on
+the same day, run on build/az1/az1.spice, agree with them to the digits shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vcm
+     - Phase margin, predicted / simulated
+     - UGB, predicted / simulated
+     - DC gain, predicted / simulated
+   * - tt, 0.3 V
+     - 27.8 / 25.9 deg
+     - 3.735 / 3.674 MHz
+     - 95.08 / 94.99 dB
+   * - tt, 1.0 V
+     - 28.5 / 30.3 deg
+     - 3.752 / 3.666 MHz
+     - 95.87 / 95.45 dB
+   * - ss_hot, 0.3 V
+     - 25.0 / 23.2 deg
+     - 3.257 / 3.191 MHz
+     - 91.60 / 91.59 dB
+   * - ss_hot, 1.0 V
+     - 25.3 / 28.2 deg
+     - 3.317 / 3.228 MHz
+     - 96.16 / 95.55 dB
+   * - ff_cold, 0.3 V
+     - 28.4 / 25.9 deg
+     - 4.221 / 4.161 MHz
+     - 94.66 / 94.63 dB
+   * - ff_cold, 1.0 V
+     - 29.1 / 29.8 deg
+     - 4.227 / 4.147 MHz
+     - 94.99 / 94.66 dB
+
+Every phase margin lands within 2.9 degrees of the schematic's, and every UGB
+within 2.8 percent. The pole formulas that came before predicted 50.6 degrees
+at ss_hot, vcm 0.3 V. Note that the schematic's phase margin rises by 2.3 to
+4.4 degrees from vcm 0.3 to 1.0 V, while the prediction rises by 0.3 to
+0.7 degrees, so the prediction is high at 0.3 V and low at 1.0 V. The cause
+has not been found.
 
 The prediction check
 --------------------
@@ -402,6 +475,9 @@ degeneration, both cascodes and the mirror), and each is set to 1 mV in turn.
    * - output resistance, UGB, white noise at 100 kHz
      - 15 percent
      - the ac and noise analyses
+   * - phase margin
+     - 5 degrees
+     - the ac analysis
    * - folding nodes fn and fp
      - 15 mV
      - the operating point
@@ -422,7 +498,7 @@ both. The check ends with ``arnsize check: PASS`` or ``FAIL``, and exit code 0
 or 1. A missing table, netlist or log, a garbled sizes file or log, or a figure
 that ngspice did not print stops it with exit code 2.
 
-In the ``make check`` run of 2026-12-23, all 324 comparisons were within
+In the ``make check`` run of 2026-12-23, all 330 comparisons were within
 tolerance and the miss lists were equal (phase margin at every corner and
 level, a stretch row). The largest errors were:
 
@@ -439,20 +515,31 @@ level, a stretch row). The largest errors were:
      - -10.5 percent
      - ss_hot, 1.0 V (mirror, diode side)
    * - output resistance
-     - +5.1 percent
+     - +5.0 percent
      - ss_hot, 1.0 V
    * - UGB
-     - -10.1 percent
-     - ss_hot, 0.3 V
+     - +2.8 percent
+     - ss_hot, 1.0 V
+   * - phase margin
+     - -2.9 degrees
+     - ss_hot, 1.0 V
    * - white noise
-     - -2.3 percent
+     - -2.2 percent
      - ss_hot, 1.0 V
    * - folding node
-     - +9.1 mV
+     - +9.0 mV
      - ss_hot, 1.0 V
    * - offset sigma
      - -3.9 percent
      - ss_hot, 1.0 V
+
+With the pole formulas the UGB was predicted 10.1 percent low, and the phase
+margin 24 degrees high, in the ``make check`` run before the linear circuit
+replaced them.
+
+A run whose gain never falls through 0 dB prints no UGB and no phase margin,
+and the check then stops as undecided. A run that prints only one of the two
+is garbled and stops the check too.
 
 The summed offset sigma was compared once, outside CI, with a 400-sample run
 of the offset bench on the earlier sizing of attempt 0

@@ -99,9 +99,12 @@ Each value is for one finger.
    * - vth, vdsat
      - threshold and saturation voltage
      - dc sweep
-   * - cgg, cgd, cdd, cjd
-     - gate capacitance, gate-drain capacitance, intrinsic drain capacitance
-       and drain junction capacitance
+   * - cgg, cgs, cgd, cgb, cdg, cdd, cds, cdb, csg, csd, css, csb
+     - the capacitance matrix of gate, drain and source, each entry
+       C_xy = dQx/dVy with the sign that ngspice reports
+     - dc sweep
+   * - capbd, capbs
+     - drain and source junction capacitance to the bulk
      - dc sweep
    * - sid_white
      - drain-noise current density at 100 kHz less its 1/f part (A^2/Hz)
@@ -109,6 +112,15 @@ Each value is for one finger.
    * - sid_flicker, sid_flicker_10k
      - 1/f part of the drain-noise current density at 100 Hz and 10 kHz
      - ``.noise``
+
+The matrix is not symmetric. In saturation cdg is large and cgd is nearly zero
+(one pfet_01v8_lvt finger of 10/6 um at 0.21 uA and 0.71 V, tt: cdg -31.6 fF
+and cgd -0.011 fF, with gm 3.24 uS, as ``arnsize lookup`` reads the tables of
+2026-12-23), so its drain current lags the gate voltage by 8.4 degrees at
+2.4 MHz. The bulk's row is not stored, because every column of the matrix
+sums to zero. The linear circuit of the prediction stamps every entry (page
+Sizing AZ1). Tables of the earlier format, which held only cgg, cgd, cdd and
+the drain junction, are refused with a message that names the format.
 
 The white density is what the kit gives, and it is well above 4kT(2/3)gm. The
 lookup reports it as gamma, the white density over 4kT gm. For nfet_01v8,
@@ -199,6 +211,14 @@ column says so.
    * - Drain noise at 100 Hz (limit 5 %)
      - the same runs
      - 0.0 %
+   * - Drain current per volt of gate drive at 2.4 MHz, gm and j omega cdg
+       from the table against an ac run of the finger (limits 0.3 degrees of
+       phase and 2 % of magnitude)
+     - nfet_01v8 4/4 at 0.4 uA, 0.6125 V and 0.1 V of bulk voltage, and
+       pfet_01v8_lvt 10/6 at 0.2125 uA and 0.7125 V, both off the grid
+       (``tests/test_tables_simulated.py`` on the tables of 2026-12-23)
+     - +0.09 and +0.05 degrees of phase (-2.64 against -2.73 and -8.36
+       against -8.42 degrees), -0.5 % and 0.0 % of magnitude
    * - sigma(VTH) (limit 15 %)
      - 200 fingers each of nfet_01v8 4/1 and pfet_01v8_lvt 10/4 in the kit's
        tt_mm section with a fixed seed
@@ -229,7 +249,10 @@ A table costs one ngspice start (about 4 s to load the library), a dc sweep of
 ngspice CPU, 200 s of wall time for all nine tables. In the CI run of
 ``.ci/run`` on a clean clone pinned to two cores (2026-12-22) the table stage
 took 138, 142 and 146 s of ngspice CPU for tt, ss_hot and ff_cold, and 238 s of
-wall time. The same command with
+wall time. With the whole capacitance matrix saved (14 capacitances in place of 4), the
+run of ``arnsize tables targets/az1.yaml`` on eight cores (2026-12-23), which
+sweeps 15 tables (five device widths at three corners), took 208, 205 and
+211 s of ngspice CPU for tt, ss_hot and ff_cold, and 97 s of wall time. The same command with
 ``--lengths`` gave the smaller rows of the table below. The cost grows about
 in proportion to the number of lengths, by roughly 25 to 30 s of CPU for each
 added length over the three corners, on top of the nine library loads.

@@ -30,6 +30,10 @@ NOISE_VDS = (0.05, 0.3, 0.9, 1.8)
 NOISE_VSB = (0.0, 0.8)
 FLOOR_VGS = 0.2
 
+# the rest of the capacitance matrix, fF per um of width, each linear in vsb and log(L)
+MATRIX = {"cgs": -3.0, "cgd": -0.01, "cgb": -2.0, "cdg": -1.0, "cdd": 0.2, "cds": 1.2, "cdb": -0.4,
+          "csg": -1.5, "csd": -0.05, "css": 2.5, "csb": -0.9}
+
 
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
@@ -57,13 +61,15 @@ def law(name, length, vgs, vds, vsb, temp=27.0, width=4.0):
         "vth": VTH0 + 0.1 * vsb - 0.02 * vds + 0.01 * np.log(length) + 0 * vgs,
         "vdsat": 0.05 + 0.4 * vgs ** 2 + 0.02 * vsb + 0.01 * np.log(length),
         "cgg": COX * width * length * np.exp(0.4 * vgs),
-        "cgd": 0.3e-15 * width * (1 + 0.1 * vgs) * (1 - 0.05 * vds),
-        "cdd": 0.2e-15 * width * (1 + 0.2 * vgs - 0.05 * vds),
-        "cjd": 1e-15 * width * (1 - 0.1 * vds) + 0 * vgs,
+        "capbd": 1e-15 * width * (1 - 0.1 * vds) + 0 * vgs,
+        "capbs": 1e-15 * width * (1 - 0.1 * vsb) + 0 * vgs,
         "sid_white": 4 * BOLTZMANN * (temp + 273.15) * GAMMA * gm,
         "sid_flicker": FLICKER * gm ** 2 / (width * length),
     }
     values["sid_flicker_10k"] = values["sid_flicker"] / 100.0 ** FLICKER_SLOPE
+    for index, entry in enumerate(MATRIX):
+        values[entry] = MATRIX[entry] * 1e-15 * width * (1 + 0.1 * vgs - 0.02 * index * vds + 0.05 * vsb
+                                                          + 0.1 * np.log(length))
     return values[name]
 
 

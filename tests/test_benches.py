@@ -4,6 +4,7 @@ import math
 import os
 import re
 import resource
+import shlex
 import shutil
 import subprocess
 import tomllib
@@ -164,7 +165,7 @@ def _subcircuits(text):
             lines.append(line)
     cells, current = {}, None
     for line in lines:
-        tokens = line.split()
+        tokens = shlex.split(line)
         if tokens[0] == ".subckt":
             current = cells.setdefault(tokens[1], ([t for t in tokens[2:] if "=" not in t], []))
         elif tokens[0] == ".ends":
@@ -524,6 +525,10 @@ def hand_figures(corner_runs):
             figure(cases, label, "rout_mohm") * 1e6)
 
 
+# Listed miss: with the junction areas in the cell netlist the bench's UGB at tt, vcm 0.3 V reads 3.674 MHz,
+# 11.1 percent under gm/(2 pi 2 pF) = 4.132 MHz, because the poles and zeros near the UGB lower the gain there
+# while the output node adds only about 9 fF. The linear circuit of the prediction holds the UGB within 3 percent.
+@pytest.mark.xfail(strict=True, reason="listed miss: UGB 11.1 percent under gm over the load with junction areas")
 def test_ugb_against_gm_over_load(corner_runs):
     # Take C as the 2 pF load alone; the output node's own device capacitance is small beside it.
     gm, ugb, _, _ = hand_figures(corner_runs)

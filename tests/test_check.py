@@ -248,3 +248,76 @@ def test_gain_that_never_crosses_leaves_ugb_out():
     found = check.simulated(check.parse("\n".join(lines)), LEVEL, check.instance_names(text))
     assert "ac.ugb_mhz" not in found.figures and "ac.phase_margin_deg" not in found.figures
     assert "ac.dc_gain_db" in found.figures
+
+
+# phase margin
+
+@pytest.mark.parametrize("offset_deg, passed", [(5.1, False), (-5.1, False), (4.9, True), (-4.9, True)])
+def test_phase_margin_tolerance_on_both_sides(offset_deg, passed):
+    item = Comparison("tt vcm 0.30", "ac.phase_margin_deg", "deg", 31.5 + offset_deg, 31.5,
+                      absolute=check.PHASE_TOLERANCE_DEG)
+    print(f"{offset_deg:+g} deg: error {item.shown()}, passed {item.passed}")
+    assert item.passed is passed
+
+
+def fixture_run(drop=(), change=None):
+    """The committed log's figures, with some lines left out or rewritten."""
+    text, _ = check.gate_sources(netlist_text())
+    lines = []
+    for line in (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text().splitlines():
+        if line.startswith(tuple(f"{name} " for name in drop)):
+            continue
+        if change and line.startswith(change[0] + " "):
+            line = change[1]
+        lines.append(line)
+    return check.simulated(check.parse("\n".join(lines)), LEVEL, check.instance_names(text))
+
+
+def predicted_like(found, phase_margin):
+    """A prediction that agrees with a run in every held figure but the phase margin."""
+    figures = dict(found.figures)
+    figures["ac.phase_margin_deg"] = phase_margin
+    figures["offset.sigma_mv"] = check.offset_sigma(sizes.load(COMMITTED), found.sensitivity)
+    return SimpleNamespace(points={}, figures=figures, nodes=dict(found.nodes))
+
+
+@pytest.mark.parametrize("offset_deg, passed", [(5.1, False), (-5.1, False), (4.9, True), (-4.9, True)])
+def test_compare_holds_the_phase_margin_to_the_ac_run(offset_deg, passed):
+    found = fixture_run()
+    simulated_margin = found.figures["ac.phase_margin_deg"]
+    items = check.compare(LEVEL, predicted_like(found, simulated_margin + offset_deg), found, sizes.load(COMMITTED))
+    margin = [item for item in items if item.figure == "ac.phase_margin_deg"]
+    print(f"simulated {simulated_margin:.3f} deg, predicted {margin[0].predicted:.3f}: {margin[0].shown()}")
+    assert len(margin) == 1 and margin[0].absolute == 5.0
+    assert margin[0].passed is passed
+    assert all(item.passed for item in items if item is not margin[0])
+
+
+def test_gain_that_never_crosses_stops_as_undecided():
+    found = fixture_run(drop=("ugb_mhz", "phase_margin_deg"))
+    with pytest.raises(CheckError, match="undecided"):
+        check.compare(LEVEL, predicted_like(found, 30.0), found, sizes.load(COMMITTED))
+
+
+@pytest.mark.parametrize("drop, change, message", [
+    (("phase_margin_deg",), None, "printed ugb_mhz without phase_margin_deg"),
+    ((), ("phase_margin_deg", "phase_margin_deg = 2.8x57e+01"), "printed ugb_mhz without phase_margin_deg"),
+    (("ugb_mhz",), None, "printed phase_margin_deg without ugb_mhz"),
+    (("dc_gain_db",), None, "printed no dc_gain_db"),
+    (("rout_mohm",), None, "printed no rout_mohm"),
+    ((), ("dc_gain_db", "dc_gain_db          =  nan"), "printed no dc_gain_db"),
+])
+def test_garbled_or_missing_ac_result_stops(drop, change, message):
+    with pytest.raises(CheckError, match=message):
+        fixture_run(drop=drop, change=change)
+
+
+def test_continuation_lines_are_read_as_one_instance():
+    flat = netlist_text()
+    wrapped = flat.replace(" ad=", "\n+ ad=").replace(" mult=", "\n+ mult=")
+    print(wrapped.splitlines()[1:4])
+    assert wrapped.count("\n+ ") > 100
+    assert check.gate_sources(wrapped)[1] == check.gate_sources(flat)[1]
+    assert check.instance_names(wrapped) == check.instance_names(flat)
+    with pytest.raises(CheckError, match="continuation line with nothing to continue"):
+        check.gate_sources("+ ad=1\n" + flat)

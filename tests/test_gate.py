@@ -249,11 +249,15 @@ def test_recorded_lower_bound_keeps_its_sense(figure, low, value, best, passes):
 @pytest.mark.parametrize("name, message", [
     ("white_nv", "void run"), ("dc_gain_db", "void run"), ("vos_base_mv", "void run"),
     ("probe_xmsa1_vdsat", "void run"),
-    # UGB is printed only where the gain crosses 0 dB, so its absence is a missing gate figure
-    ("ugb_mhz", "ss_hot vcm 0.30: no simulated ac.ugb_mhz"),
+    # a UGB without its phase margin, or the reverse, is a garbled ac result
+    ("ugb_mhz", "printed phase_margin_deg without ugb_mhz"),
+    ("phase_margin_deg", "printed ugb_mhz without phase_margin_deg"),
+    # both are printed only where the gain crosses 0 dB, so their absence is a missing gate figure
+    ("ugb_mhz phase_margin_deg", "ss_hot vcm 0.30: no simulated ac.ugb_mhz"),
 ])
 def test_run_missing_a_figure_stops(name, message):
-    log = "\n".join(line for line in LOG.read_text().splitlines() if not line.startswith(f"{name} "))
+    names = tuple(f"{part} " for part in name.split())
+    log = "\n".join(line for line in LOG.read_text().splitlines() if not line.startswith(names))
     runs = corner_runs()
     runs[2] = parsed(log, runs[2].level)
     verdict = judge(runs)

@@ -1,6 +1,8 @@
 """gm/ID tables against a second simulation"""
 
+import cmath
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -453,3 +455,75 @@ def test_garbled_raw_file_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="not a binary ngspice raw file") as caught:
         read_vectors(path, ["na_gm"])
     print(f"tables: garbled raw file: {caught.value}")
+
+
+# drain current against gate drive at 2.4 MHz, from the table's matrix and from an ac run
+
+AC_HZ = 2.4e6
+PHASE_TOLERANCE_DEG = 0.3
+MAGNITUDE_TOLERANCE = 0.02
+AC_CASES = (
+    Case("fa", "tt", "nfet_01v8", 4, 4, vds=0.6125, vsb=0.1, density=1e-7),
+    Case("fl", "tt", "pfet_01v8_lvt", 10, 6, vds=0.7125, vsb=0.0, density=2.125e-8),
+)
+AC_LINE = re.compile(r"^(\w+)_(real|imag)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def table_admittance(point):
+    """gm with the drain row's gate entry as a transcapacitance."""
+    return point.gm + 2j * math.pi * AC_HZ * point.capacitance["cdg"]
+
+
+def ac_admittances(log):
+    """Drain current per volt of gate drive of each case, from the printed lines; a missing part fails."""
+    parts = {}
+    for line in log.splitlines():
+        match = AC_LINE.match(line)
+        if match:
+            parts[(match[1], match[2])] = float(match[3])
+    found = {}
+    for case in AC_CASES:
+        missing = [part for part in ("real", "imag") if (f"y{case.name}", part) not in parts]
+        if missing:
+            raise ValueError(f"the ac run printed no {' or '.join(f'y{case.name}_{part}' for part in missing)}")
+        found[case.name] = complex(parts[(f"y{case.name}", "real")], parts[(f"y{case.name}", "imag")])
+    return found
+
+
+@pytest.fixture(scope="module")
+def ac_run(tmp_path_factory, cpu_total):
+    corner = corner_named("tt")
+    points = {case.name: lookup(case) for case in AC_CASES}
+    lines = ["* drain current of one finger against gate drive at tt", library_line(corner.process),
+             f".temp {corner.temp:g}"]
+    control = [".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+    for case in AC_CASES:
+        devices, _ = fingers_of(case, points[case.name].vgs, noise_input=True)
+        lines += devices
+        # current into the drain is the negative of the drain source's current
+        control += [f"let y{case.name}_real = -real(i(vd{case.name}))",
+                    f"let y{case.name}_imag = -imag(i(vd{case.name}))",
+                    f"print y{case.name}_real y{case.name}_imag"]
+    control += ["quit", ".endc", ".end"]
+    folder = tmp_path_factory.mktemp("ac_run")
+    simulate(folder, "\n".join(lines + control) + "\n", "ac_run.sp")
+    return points, ac_admittances((folder / "ngspice.log").read_text())
+
+
+@pytest.mark.parametrize("case", AC_CASES, ids=lambda case: case.model)
+def test_drain_current_phase_at_2_4_mhz_matches_ngspice(ac_run, case):
+    points, simulated = ac_run
+    table = table_admittance(points[case.name])
+    ac = simulated[case.name]
+    lag = math.degrees(cmath.phase(table)) - math.degrees(cmath.phase(ac))
+    ratio = abs(table) / abs(ac) - 1
+    print(f"tables: {case.label}: drain current phase {math.degrees(cmath.phase(table)):.3f} deg from the table, "
+          f"{math.degrees(cmath.phase(ac)):.3f} deg from ngspice ({lag:+.3f} deg), magnitude {ratio * 100:+.2f} %")
+    assert abs(lag) <= PHASE_TOLERANCE_DEG
+    assert abs(ratio) <= MAGNITUDE_TOLERANCE
+
+
+def test_ac_log_without_a_case_fails():
+    log = "fa_real = 1e-6\nfa_imag = -1e-7\nyfa_real = 1e-6\nyfa_imag = -1e-7\nyfl_real = 2e-6\n"
+    with pytest.raises(ValueError, match="printed no yfl_imag"):
+        ac_admittances(log)

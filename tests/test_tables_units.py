@@ -13,6 +13,7 @@ import synthetic_tables as synthetic
 from arnsize import cli, kit, target
 from arnsize.tables import TableError, lookup, mismatch, rawfile, sweep
 from arnsize.tables.lookup import BOLTZMANN, DC_ARRAYS, NOISE_ARRAYS, Table
+from arnsize.tables.sweep import CAPACITANCES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tables"
@@ -196,14 +197,16 @@ def test_point_scales_with_fingers(table):
     five = table.point(length, vds, vsb, vgs=vgs, fingers=5)
     print(f"1 finger: id {one.id:.4g} A, sigma {one.sigma_vth * 1e3:.4f} mV; "
           f"5 fingers: id {five.id:.4g} A, sigma {five.sigma_vth * 1e3:.4f} mV")
-    for name in ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "sid_white", "sid_flicker"):
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cdd", "sid_white", "sid_flicker"):
         assert getattr(five, name) == approx(5 * getattr(one, name), rel=1e-12), name
+    for name in CAPACITANCES:
+        assert five.capacitance[name] == approx(5 * one.capacitance[name], rel=1e-12), name
     for name in ("vth", "vdsat", "gm_id", "id_w", "gamma", "flicker_slope"):
         assert getattr(five, name) == approx(getattr(one, name), rel=1e-12), name
     assert five.sigma_vth == approx(one.sigma_vth / math.sqrt(5), rel=1e-12)
 
     # drain capacitance holds the junction, sigma follows the matching constant
-    drain = synthetic.law("cdd", length, vgs, vds, vsb) + synthetic.law("cjd", length, vgs, vds, vsb)
+    drain = synthetic.law("cdd", length, vgs, vds, vsb) + synthetic.law("capbd", length, vgs, vds, vsb)
     assert five.cdd == approx(5 * drain, rel=EXACT)
     assert five.sigma_vth == approx(synthetic.MATCHING / math.sqrt(WIDTH * length * 5), rel=EXACT)
 
@@ -384,7 +387,7 @@ def garble_table(path, case):
     elif case == "header missing a key":
         synthetic.write(path, drop_keys=("noise_vsb",))
     elif case == "wrong format":
-        synthetic.write(path, table_format=2)
+        synthetic.write(path, table_format=1)
     elif case == "wrong shape":
         synthetic.write(path)
         with np.load(path) as data:
@@ -399,7 +402,7 @@ def garble_table(path, case):
     ("missing array", "missing gds"),
     ("header not JSON", "garbled table"),
     ("header missing a key", "garbled table header"),
-    ("wrong format", "table format 2"),
+    ("wrong format", "table format 1"),
     ("wrong shape", "array gm has shape"),
 ])
 def test_garbled_table_fails(capsys, tmp_path, case, message):

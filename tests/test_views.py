@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from arnsize import sizes
+from arnsize.az1 import circuit
 from arnsize.views import pair_layout, pair_schematic, write_views
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,13 +75,18 @@ def test_schematic_netlists_to_the_sizes(tmp_path):
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", f"{pdk_root}/sky130A/libs.tech/xschem/xschemrc",
-               "--tcl", "set lvs_netlist 1; set top_subckt 1; set undo_type memory",
+               "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(tmp_path), "-N", "pair.spice", str(drawing)]
     subprocess.run(command, check=True, capture_output=True, timeout=120, env={**os.environ, "HOME": str(home)})
     netlist = (tmp_path / "pair.spice").read_text()
     print(netlist)
     assert ".subckt az1_input_pair inp inn dp dn tail vss" in netlist
-    model = loaded.pair.model
-    assert f"XMA dp inp tail tail {model} L=6 W=10 nf=1 m=16" in netlist
-    assert f"XMB dn inn tail tail {model} L=6 W=10 nf=1 m=16" in netlist
-    assert f"XMD tail tail tail tail {model} L=6 W=10 nf=1 m=4" in netlist
+    found = {item.name: item for item in circuit.netlist_instances(netlist, "az1_input_pair")}
+    expected = {"XMA": (("dp", "inp", "tail", "tail"), "16"), "XMB": (("dn", "inn", "tail", "tail"), "16"),
+                "XMD": (("tail", "tail", "tail", "tail"), "4")}
+    assert set(found) == set(expected)
+    for name, (nets, count) in expected.items():
+        item = found[name]
+        assert item.nets == nets and item.model == loaded.pair.model
+        assert [item.parameters.get(key) for key in ("l", "w", "nf", "m")] == ["6", "10", "1", count]
+    assert circuit.area_misses(netlist, "az1_input_pair") == []

@@ -16,6 +16,7 @@ from arnsize.views import benches
 
 TOLERANCE = 0.15
 FOLD_TOLERANCE_V = 0.015
+PHASE_TOLERANCE_DEG = 5.0
 GATE_SOURCE_V = 1e-3
 NGSPICE_LIMIT_S = 900
 # the figures held to the tolerance are judged at these levels; the others only feed the miss lists
@@ -86,6 +87,14 @@ class Comparison:
             return math.inf
         return self.predicted / self.simulated - 1
 
+    def shown(self):
+        """The error and its limit as the report prints them."""
+        if self.absolute is None:
+            return f"{self.error * 100:+.1f}%", f"{TOLERANCE * 100:g}%"
+        if self.unit == "V":
+            return f"{self.error * 1e3:+.1f} mV", f"{self.absolute * 1e3:g} mV"
+        return f"{self.error:+.1f} {self.unit}", f"{self.absolute:g} {self.unit}"
+
     @property
     def passed(self):
         if not (math.isfinite(self.predicted) and math.isfinite(self.simulated)):
@@ -105,10 +114,18 @@ class Simulated:
 
 # netlist with a gate source on each side of every matched pair
 
+def spice_lines(text):
+    """The netlist's lines with each continuation line joined to the line it continues."""
+    try:
+        return [line for _, line in circuit.joined_lines(text)]
+    except circuit.NetlistError as error:
+        raise CheckError(str(error)) from None
+
+
 def gate_sources(text):
     """The schematic netlist with a zero-volt source in series with the gate of each matched side."""
     out, inside, found, gates = [], False, {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(spice_lines(text), 1):
         tokens = line.split()
         if not tokens or line.startswith("*"):
             out.append(line)
@@ -151,7 +168,7 @@ def circuit_groups():
 def instance_names(text):
     """Instance names of the az1 subcircuit with their models, by group."""
     names = {}
-    for line in text.splitlines():
+    for line in spice_lines(text):
         match = INSTANCE.match(line.split()[0]) if line.strip() else None
         if match:
             names.setdefault(match[1], []).append((line.split()[0].lower(), line.split()[5]))
@@ -240,6 +257,10 @@ def simulated(found, level, names, offset=True):
         for name in benches.FIGURES[bench]:
             if name in found or name not in UNCROSSED:
                 result.figures[f"{bench}.{name}"] = take(name)
+    printed = [name for name in UNCROSSED if name in found]
+    if printed and len(printed) != len(UNCROSSED):
+        raise CheckError(f"{level.label}: the ac run printed {printed[0]} without "
+                         f"{' and '.join(name for name in UNCROSSED if name not in found)}")
     result.nodes = {node: take(f"node_{node}") for node in NODES}
     result.gm = {group: take(f"gm_{group.lower()}") for group in GM_POINTS}
     result.probes = operating_points(found, level, names)
@@ -326,10 +347,15 @@ def compare(level, prediction, found, sizes):
     for group, key in GM_POINTS.items():
         if key in prediction.points:
             out.append(Comparison(label, f"gm {group}", "uS", prediction.points[key].gm * 1e6, found.gm[group] * 1e6))
+    if "ac.ugb_mhz" not in found.figures:
+        raise CheckError(f"{label}: undecided, since the simulated gain never falls through 0 dB, so the UGB and "
+                         f"the phase margin have nothing to be held to")
     for figure, unit in (("ac.rout_mohm", "MOhm"), ("ac.ugb_mhz", "MHz"), ("noise.white_nv", "nV/rtHz")):
         if figure not in found.figures:
             raise CheckError(f"{label}: no simulated {figure}")
         out.append(Comparison(label, figure, unit, prediction.figures[figure], found.figures[figure]))
+    out.append(Comparison(label, "ac.phase_margin_deg", "deg", prediction.figures["ac.phase_margin_deg"],
+                          found.figures["ac.phase_margin_deg"], absolute=PHASE_TOLERANCE_DEG))
     for node in FOLD_NODES:
         out.append(Comparison(label, f"node {node}", "V", prediction.nodes[node], found.nodes[node],
                               absolute=FOLD_TOLERANCE_V))
@@ -486,11 +512,7 @@ def check(sizes, target, tables_folder, netlist, folder, jobs=None, signoff_logs
     signoff = signoff_rows(signoff_logs) if signoff_logs else None
 
     # open every table first, so that a missing one stops the check before any run
-    tables = {}
-    for name, corner in corners.items():
-        tables[name] = predict.Tables(tables_folder, corner, target.kit)
-        for device in sizes.devices.values():
-            tables[name](device)
+    tables = predict.open_tables(tables_folder, corners, sizes, target.kit)
 
     # predictions; one that cannot be made fails its level's comparisons
     predictions, unpredicted = {}, {}
@@ -525,10 +547,7 @@ def text(result, sizes_path):
     out = [f"Prediction check of {sizes_path} against ngspice", "",
            f"{'level':<16} {'figure':<18} {'predicted':>11} {'simulated':>11} {'error':>10} {'limit':>8}"]
     for item in result.comparisons:
-        if item.absolute is not None:
-            error, limit = f"{item.error * 1e3:+.1f} mV", f"{item.absolute * 1e3:g} mV"
-        else:
-            error, limit = f"{item.error * 100:+.1f}%", f"{TOLERANCE * 100:g}%"
+        error, limit = item.shown()
         flag = "" if item.passed else "  outside"
         if item.note:
             flag += f"  ({item.note})"
@@ -536,8 +555,7 @@ def text(result, sizes_path):
                    f"{error:>10} {limit:>8}{flag}")
     out += ["", "Largest error of each figure"]
     for kind, item in worst(result.comparisons).items():
-        shown = f"{item.error * 1e3:+.1f} mV" if item.absolute is not None else f"{item.error * 100:+.1f}%"
-        out.append(f"{kind:<18} {shown:>10} at {item.level} ({item.figure})")
+        out.append(f"{kind:<18} {item.shown()[0]:>10} at {item.level} ({item.figure})")
     out += ["", "Miss list, predicted (row, corner, vcm)"]
     if result.predicted_misses is None:
         out.append(f"  not made: no prediction at {len(result.unpredicted)} levels")

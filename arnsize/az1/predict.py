@@ -2,14 +2,21 @@
 
 import dataclasses
 import math
+import time
 from dataclasses import dataclass, field
 
+import numpy as np
 from scipy.optimize import brentq
 
+from arnsize import kit as kit_module
+from arnsize.az1 import circuit, linear
 from arnsize.tables import TableError
 from arnsize.tables.lookup import BOLTZMANN, OperatingPoint, open_table
-from arnsize.views.benches import RIPPLE_OFFSET_V
+from arnsize.tables.sweep import CAPACITANCES
+from arnsize.views.benches import AC_START_HZ, RIPPLE_OFFSET_V
 
+# CPU budget of one prediction at every corner and both input levels
+BUDGET_MS = 20.0
 # fixed points settle within these many passes
 PASSES = 40
 TOLERANCE_V = 1e-6
@@ -33,6 +40,8 @@ class Prediction:
     headroom: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     noise_shares: dict = field(default_factory=dict)
+    poles: list = field(default_factory=list)
+    zeros: list = field(default_factory=list)
 
 
 class Tables:
@@ -47,6 +56,40 @@ class Tables:
         if key not in self.open:
             self.open[key] = open_table(self.folder, self.corner, device.model, device.finger_width_um, self.kit)
         return self.open[key]
+
+
+def open_tables(folder, corners, sizes, kit):
+    """Every table that the sizes use at every corner, opened once."""
+    tables = {}
+    for name, corner in corners.items():
+        tables[name] = Tables(folder, corner, kit)
+        for device in sizes.devices.values():
+            tables[name](device)
+    return tables
+
+
+def predict_all(sizes, tables, conditions, output_v, load_f, timed_vcm=(0.3, 1.0)):
+    """Predictions at every condition, the ones at the timed input levels first; returns them and the CPU
+    seconds and count of those timed."""
+    timed = [item for item in conditions if item.vcm in timed_vcm]
+    found = {}
+    started = time.process_time()
+    for condition in timed:
+        found[(condition.corner, condition.vcm)] = predict(sizes, tables[condition.corner], condition, output_v,
+                                                           load_f)
+    seconds = time.process_time() - started
+    for condition in conditions:
+        if (condition.corner, condition.vcm) not in found:
+            found[(condition.corner, condition.vcm)] = predict(sizes, tables[condition.corner], condition,
+                                                               output_v, load_f)
+    ordered = {(item.corner, item.vcm): found[(item.corner, item.vcm)] for item in conditions}
+    return ordered, (seconds, len(timed))
+
+
+def benchmark_text(seconds, count):
+    over = "over" if seconds * 1e3 > BUDGET_MS else "within"
+    return (f"Prediction time: {seconds * 1e3:.0f} ms of CPU for {count} conditions after the tables were loaded, "
+            f"{over} the budget of {BUDGET_MS:g} ms\n")
 
 
 def _settle(update, start, what):
@@ -84,12 +127,13 @@ def _unit(tables, sizes, current):
 
 
 def _stack(table, device, current, drop, what):
-    """Gate of a diode-connected stack of equal fingers in series, above a source at drop; the lower
-    fingers sit in triode, each at the drain voltage that carries the current."""
+    """Gate of a diode-connected stack of equal fingers in series, above a source at drop, and the inner
+    nodes from the drain side down; the lower fingers sit in triode, each at the drain voltage that
+    carries the current."""
     length = device.length_um
 
-    def gate_from(gate):
-        source = drop
+    def chain(gate):
+        source, inner = drop, []
         for _ in range(device.series - 1):
             def error(vds):
                 return math.log(table.value("id", length, gate - source, vds, source) / current)
@@ -97,10 +141,18 @@ def _stack(table, device, current, drop, what):
             if high <= low or error(low) > 0 or error(high) < 0:
                 raise TableError(f"{what}: a lower finger cannot carry {current:.3g} A at a gate of {gate:.3f} V")
             source += brentq(error, low, high, xtol=1e-7)
+            inner.append(source)
+        return source, inner[::-1]
+
+    def gate_from(gate):
+        source, _ = chain(gate)
         return source + _diode(table, length, current, source, what)
 
     start = drop + _diode(table, length * device.series, current, drop, what)
-    return _settle(gate_from, start, what) if device.series > 1 else start
+    if device.series == 1:
+        return start, []
+    gate = _settle(gate_from, start, what)
+    return gate, chain(gate)[1]
 
 
 def solve(sizes, tables, condition, output_v):
@@ -112,7 +164,7 @@ def solve(sizes, tables, condition, output_v):
     cascode_current = unit * devices["sink"].fingers - pair_current
     if cascode_current <= 0:
         raise TableError("the sinks carry no more than the input pair, so the cascodes starve")
-    nodes = {"vdd": vdd, "inp": condition.vcm, "inn": condition.vcm, "out": output_v}
+    nodes = {"vdd": vdd, "vss": 0.0, "inp": condition.vcm, "inn": condition.vcm, "out": output_v}
 
     # bias voltages
     nodes["ibias"], drop = _unit(tables, sizes, unit)
@@ -121,9 +173,12 @@ def solve(sizes, tables, condition, output_v):
     tail = devices["tail"]
     nodes["pbias"] = vdd - _diode(tables(tail), tail.length_um, unit, 0.0, "pbias diode")
     pcas = devices["pcas_bias"]
-    nodes["pcas"] = vdd - _stack(tables(pcas), pcas, unit, 0.0, "pcas diode")
+    gate, inner = _stack(tables(pcas), pcas, unit, 0.0, "pcas diode")
+    nodes["pcas"] = vdd - gate
+    nodes.update({circuit.stack_net("MCP", step): vdd - value for step, value in enumerate(inner, 1)})
     ncas = devices["ncas_bias"]
-    nodes["ncas"] = _stack(tables(ncas), ncas, unit, drop, "ncas diode")
+    nodes["ncas"], inner = _stack(tables(ncas), ncas, unit, drop, "ncas diode")
+    nodes.update({circuit.stack_net("MNN", step): value for step, value in enumerate(inner, 1)})
 
     # folding nodes under the nmos cascodes
     cascode = devices["nmos_cascode"]
@@ -163,11 +218,12 @@ def solve(sizes, tables, condition, output_v):
     return nodes, unit, pair_current, cascode_current
 
 
-def _point(tables, device, fingers, vgs, vds, vsb):
+def _point(tables, device, fingers, vgs, vds, vsb, checked=True):
     """Operating point of a device; a device pushed below the table's first drain voltage is read there,
     and keeps its own drain voltage, so that its headroom shows the shortfall."""
     table = tables(device)
-    point = table.point(device.length_um, max(vds, table.vds[0], table.noise_vds[0]), vsb, vgs=vgs, fingers=fingers)
+    point = table.point(device.length_um, max(vds, table.vds[0], table.noise_vds[0]), vsb, vgs=vgs, fingers=fingers,
+                        checked=checked)
     return dataclasses.replace(point, vds=vds)
 
 
@@ -197,6 +253,15 @@ def worst_headroom(points, role):
 
 
 def predict(sizes, tables, condition, output_v, load_f):
+    """Every figure at one condition; a bias that does not settle or a circuit that cannot be solved is a
+    failed prediction (TableError), never a crash."""
+    try:
+        return _predict(sizes, tables, condition, output_v, load_f)
+    except (linear.SolveError, ValueError, ZeroDivisionError, OverflowError) as error:
+        raise TableError(f"no prediction at {condition.corner}, vcm {condition.vcm:g} V: {error}") from None
+
+
+def _predict(sizes, tables, condition, output_v, load_f):
     devices = sizes.devices
     nodes, unit, pair_current, cascode_current = solve(sizes, tables, condition, output_v)
     vdd, n = condition.vdd, nodes
@@ -228,65 +293,28 @@ def predict(sizes, tables, condition, output_v, load_f):
         result.headroom[role] = worst_headroom(p, role)
     result.headroom["degeneration"] = p["degeneration"].vds - p["degeneration"].vdsat
 
-    # small-signal resistances at the folding node and the output
-    gm_pair = p["input_pair"].gm
-    r_degeneration = 1 / p["degeneration"].gds
-    s = p["sink"]
-    r_sink = (1 + (s.gm + s.gmb) * r_degeneration) / s.gds + r_degeneration
-    # Half the pair's drain conductance loads the folding node, since its source sees the partner's
-    # 1/gm, and the partner returns the other half through the mirror, so the output sees gds once.
-    r_fold = 1 / (p["input_pair"].gds + 1 / r_sink)
-    c = p["nmos_cascode"]
-    r_down = (1 + (c.gm + c.gmb) * r_fold) / c.gds + r_fold
-    u, m = p["pmos_cascode"], p["mirror"]
-    r_up = (1 + (u.gm + u.gmb) / m.gds) / u.gds + 1 / m.gds
-    r_out = 1 / (1 / r_down + 1 / r_up)
-    gain = gm_pair * r_out
+    # the linear circuit of every finger group at its own bias
+    linear_circuit = small_signal(sizes, tables, n, load_f)
+    response = linear.loop_figures(linear_circuit, "out", low_hz=AC_START_HZ)
+    gain = response.dc_gain
+    r_out = abs(linear_circuit.solve([AC_START_HZ], inject="out", driven=False)[1]
+                [0, linear_circuit.free().index("out")])
+    result.poles, result.zeros = roots(linear_circuit, response.ugb_hz)
 
-    # poles: folding node, mirror gate (a doublet with its zero at twice the pole)
-    c_fold = p["input_pair"].cdd + s.cdd + c.cgg
-    pole_fold = (c.gm + c.gmb) / (2 * math.pi * c_fold)
-    c_mirror = 2 * p["mirror"].cgg + p["pmos_cascode_diode_side"].cdd + p["nmos_cascode_diode_side"].cdd
-    pole_mirror = p["mirror_diode_side"].gm / (2 * math.pi * c_mirror)
-    c_out = load_f + c.cdd + u.cdd
-
-    def magnitude(frequency):
-        dominant = gm_pair / (2 * math.pi * frequency * c_out)
-        fold = 1 / math.hypot(1, frequency / pole_fold)
-        doublet = math.hypot(1, frequency / (2 * pole_mirror)) / math.hypot(1, frequency / pole_mirror)
-        return dominant * fold * doublet
-
-    ugb = brentq(lambda f: math.log(magnitude(f)), 1e3, 1e10)
-    phase_margin = 90 - math.degrees(math.atan(ugb / pole_fold) + math.atan(ugb / pole_mirror)
-                                     - math.atan(ugb / (2 * pole_mirror)))
-
-    # noise at the input, each device's drain noise through its gain to the output current
-    def drain_noise(point, frequency):
-        return point.sid_white + point.sid_flicker_at(frequency)
-
-    degenerated = (s.gm + s.gmb) * r_degeneration
-
-    def shares(frequency):
-        sink_noise = drain_noise(s, frequency) / (1 + degenerated) ** 2
-        deg_noise = drain_noise(p["degeneration"], frequency) * (degenerated / (1 + degenerated)) ** 2
-        return {
-            "input_pair": 2 * drain_noise(p["input_pair"], frequency),
-            "sink": 2 * sink_noise,
-            "degeneration": 2 * deg_noise,
-            "mirror": 2 * drain_noise(p["mirror"], frequency),
-        }
-
-    def density(frequency):
-        return math.fsum(shares(frequency).values()) / gm_pair ** 2
-
-    white = density(WHITE_HZ)
-    result.noise_shares = {role: value / gm_pair ** 2 / white for role, value in shares(WHITE_HZ).items()}
-    try:
-        corner_hz = brentq(lambda f: math.log(density(f) / (2 * white)), 1.0, WHITE_HZ)
-    except ValueError:
-        corner_hz = float("nan")
+    # drain noise of every group referred to the input
+    frequencies = np.logspace(0, math.log10(WHITE_HZ), 51)
+    gain_squared = np.abs(linear_circuit.transfer(frequencies, "out")) ** 2
+    referred = {name: density / gain_squared
+                for name, density in linear_circuit.output_noise(frequencies, "out").items()}
+    total = np.sum(list(referred.values()), axis=0)
+    white = float(total[-1])
+    result.noise_shares = noise_shares(linear_circuit, {name: float(value[-1]) for name, value in referred.items()},
+                                       white)
+    corner_hz = noise_corner(frequencies, total)
 
     # offset: each pair's threshold spread times its transconductance, referred to the input
+    gm_pair, s, m = p["input_pair"].gm, p["sink"], p["mirror"]
+    degenerated = (s.gm + s.gmb) / p["degeneration"].gds
     gm_sink = s.gm / (1 + degenerated)
     gm_deg = p["degeneration"].gm * degenerated / (1 + degenerated)
     sigma = math.sqrt(2 * p["input_pair"].sigma_vth ** 2
@@ -300,8 +328,8 @@ def predict(sizes, tables, condition, output_v, load_f):
         "ac.dc_gain_db": 20 * math.log10(gain),
         "ac.rout_mohm": r_out / 1e6,
         "ac.ripple_nv": RIPPLE_OFFSET_V / gain * 1e9,
-        "ac.ugb_mhz": ugb / 1e6,
-        "ac.phase_margin_deg": phase_margin,
+        "ac.ugb_mhz": response.ugb_hz / 1e6,
+        "ac.phase_margin_deg": response.phase_margin_deg,
         "noise.white_nv": math.sqrt(white) * 1e9,
         "noise.corner_khz": corner_hz / 1e3,
         "offset.vos_mv": 3 * sigma * 1e3,
@@ -316,7 +344,7 @@ def _triode(table, device, fingers, gate, drop):
     """The degeneration finger, which sits in triode below its sink."""
     length = device.length_um
     values = {name: table.value(name, length, gate, drop, 0.0) for name in
-              ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgd", "cdd", "cjd")}
+              ("id", "gm", "gds", "gmb", "vdsat") + CAPACITANCES}
     noise = {name: table.value(name, length, gate, max(drop, table.noise_vds[0]), 0.0)
              for name in ("sid_white", "sid_flicker", "sid_flicker_10k")}
     slope = math.log(noise["sid_flicker"] / noise["sid_flicker_10k"]) / math.log(100.0)
@@ -326,7 +354,93 @@ def _triode(table, device, fingers, gate, drop):
         fingers=fingers, vgs=gate, vds=drop, vsb=0.0,
         id=fingers * values["id"], gm=fingers * values["gm"], gds=fingers * values["gds"],
         gmb=fingers * values["gmb"], vth=table.value("vth", length, gate, drop, 0.0), vdsat=values["vdsat"],
-        cgg=fingers * values["cgg"], cgd=fingers * values["cgd"], cdd=fingers * (values["cdd"] + values["cjd"]),
+        capacitance={name: fingers * values[name] for name in CAPACITANCES},
         sid_white=fingers * noise["sid_white"], sid_flicker=fingers * noise["sid_flicker"],
         flicker_slope=slope, gamma=noise["sid_white"] / (4 * BOLTZMANN * kelvin * values["gm"]),
         sigma_vth=table.sigma_vth(length, fingers))
+
+
+# the linear circuit
+
+# groups that bias the OTA, as against its signal path
+BIAS_GROUPS = ("MRS", "MRD", "MBS", "MBD", "MBP", "MCS", "MCD", "MCP", "MNP", "MNN", "MND")
+
+
+def group_bias(model, nodes, drain, gate, source, bulk):
+    """vgs, vds and vsb of a finger, as magnitudes for a pfet."""
+    sign = -1.0 if kit_module.is_pmos(model) else 1.0
+    vgs, vds, vsb = (sign * (nodes[gate] - nodes[source]), sign * (nodes[drain] - nodes[source]),
+                     sign * (nodes[source] - nodes[bulk]))
+    if vsb < -1e-3:
+        raise TableError(f"a finger from {source} to {drain} has its source-bulk junction forward at {vsb:.3f} V")
+    return vgs, vds, max(vsb, 0.0)
+
+
+def group_points(sizes, tables, nodes):
+    """One operating point for each finger group and step of a series stack, with its nets."""
+    found = []
+    for group, role, count, drain, gate, source, bulk in circuit.GROUPS:
+        device = sizes.devices[role]
+        fingers = circuit.finger_count(sizes, count, role)
+        nets = [drain] + [circuit.stack_net(group, step) for step in range(1, device.series)] + [source]
+        for step in range(device.series):
+            upper, lower = nets[step], nets[step + 1]
+            missing = [net for net in (upper, gate, lower, bulk) if net not in nodes]
+            if missing:
+                raise TableError(f"the bias solve gives no voltage for {', '.join(missing)} of {group}")
+            vgs, vds, vsb = group_bias(device.model, nodes, upper, gate, lower, bulk)
+            name = group if device.series == 1 else f"{group}S{step + 1}"
+            if role == "degeneration":
+                point = _triode(tables(device), device, fingers, vgs, vds)
+                point = dataclasses.replace(point, vsb=vsb)
+            else:
+                point = _point(tables, device, fingers, vgs, vds, vsb, checked=False)
+            found.append((name, group, role, upper, gate, lower, bulk, point))
+    return found
+
+
+def small_signal(sizes, tables, nodes, load_f):
+    """The OTA as a linear circuit: inp driven, inn held at its bias as the servo holds it, the rails
+    grounded and the load on out."""
+    held = {"vdd": 0.0, "vss": 0.0, "inp": 1.0, "inn": 0.0}
+    network = linear.Circuit(held)
+    for name, group, role, drain, gate, source, bulk, point in group_points(sizes, tables, nodes):
+        network.transistor(name, group, drain, gate, source, bulk, point.gm, point.gds, point.gmb,
+                           point.capacitance, noise=point.drain_noise)
+    network.admittance("out", "vss", capacitance=load_f)
+    return network
+
+
+def roots(network, ugb_hz):
+    """Poles and zeros below ten times the UGB, in Hz as complex numbers (negative real part: left half)."""
+    if not math.isfinite(ugb_hz):
+        ugb_hz = 1e9
+    limit = 10 * ugb_hz * 2 * math.pi
+    try:
+        poles, zeros = network.poles(), network.zeros("out")
+    except (ValueError, np.linalg.LinAlgError) as error:
+        raise TableError(f"poles and zeros not found: {error}") from None
+    return ([complex(value) / (2 * math.pi) for value in poles if abs(value) < limit],
+            [complex(value) / (2 * math.pi) for value in zeros if abs(value) < limit])
+
+
+def noise_shares(network, referred, white):
+    """Each role's share of the input-referred white noise, the bias groups together."""
+    roles = {row[0]: row[1] for row in circuit.GROUPS}
+    shares = {}
+    for source in network.noise:
+        key = "bias" if source.group in BIAS_GROUPS else roles[source.group]
+        shares[key] = shares.get(key, 0.0) + referred[source.name] / white
+    return shares
+
+
+def noise_corner(frequencies, density):
+    """Frequency where the density falls to twice its value at the top of the grid, walking down from
+    the top and interpolating on log scales; NaN where it stays below that."""
+    target = 2 * density[-1]
+    for upper in range(len(frequencies) - 1, 0, -1):
+        lower = upper - 1
+        if density[lower] >= target:
+            rise = math.log(density[lower] / target) / math.log(density[lower] / density[upper])
+            return float(frequencies[lower] * (frequencies[upper] / frequencies[lower]) ** rise)
+    return math.nan

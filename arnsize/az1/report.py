@@ -119,9 +119,34 @@ def text(lines, unpredicted, predictions):
     for (corner, vcm), found in predictions.items():
         shares = " ".join(f"{role} {value:.2f}" for role, value in found.noise_shares.items())
         out.append(f"{corner:<8} {vcm:>5.2f} {shares}")
+    out += ["", "Poles and zeros of the linear circuit below ten times the UGB "
+            "(a positive real part lies in the right half-plane)"]
+    for (corner, vcm), found in predictions.items():
+        out.append(f"{corner:<8} {vcm:>5.2f} poles {roots_text(found.poles)}")
+        out.append(f"{'':<14} zeros {roots_text(found.zeros)}")
     misses = [line for line in lines if line.missed]
     out += ["", f"Miss list: {len(misses)} predicted misses"]
     for line in misses:
         out.append(f"miss: {line.row.name} at {line.corner}, vcm {line.vcm:g} V: {line.value:.4g} "
                    f"{line.row.unit}{' (stretch)' if line.row.stretch else ''}")
     return "\n".join(out) + "\n"
+
+
+def hertz(value):
+    """A frequency with its SI prefix, three digits."""
+    size = abs(value)
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, "")):
+        if size >= scale:
+            return f"{value / scale:.3g} {prefix}Hz"
+    return f"{value:.3g} Hz"
+
+
+def roots_text(roots):
+    """Roots in Hz, a conjugate pair given once with its imaginary part as plus or minus."""
+    parts = []
+    for root in sorted(roots, key=lambda item: (abs(item), item.imag)):
+        if abs(root.imag) <= 1e-6 * abs(root):
+            parts.append(hertz(root.real))
+        elif root.imag > 0:
+            parts.append(f"{hertz(root.real)} +/- j{hertz(root.imag)}")
+    return ", ".join(parts) or "none"

@@ -1,6 +1,6 @@
 """gm/ID tables"""
 
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(Exception):

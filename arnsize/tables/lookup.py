@@ -1,5 +1,7 @@
 """gm/ID table lookup"""
 
+import bisect
+import functools
 import json
 import math
 import zipfile
@@ -12,11 +14,11 @@ from scipy.optimize import brentq
 
 from arnsize import kit as kit_module
 from arnsize.tables import FORMAT, TableError
-from arnsize.tables.sweep import combine_ranges, table_name
+from arnsize.tables.sweep import CAPACITANCES, combine_ranges, table_name
 
 BOLTZMANN = 1.380649e-23
 MIN_LENGTH_UM = 0.35
-DC_ARRAYS = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgd", "cdd", "cjd")
+DC_ARRAYS = ("id", "gm", "gds", "gmb", "vth", "vdsat") + CAPACITANCES
 NOISE_ARRAYS = ("sid_white", "sid_flicker", "sid_flicker_10k")
 # interpolated as logarithms, since they span decades
 LOGARITHMIC = ("id", "gm", "gds", "gmb", "cgg", "sid_white", "sid_flicker", "sid_flicker_10k")
@@ -40,9 +42,8 @@ class OperatingPoint:
     gmb: float
     vth: float
     vdsat: float
-    cgg: float
-    cgd: float
-    cdd: float
+    # the capacitance matrix of all fingers, C_xy = dQx/dVy as ngspice gives it, and the junctions
+    capacitance: dict
     sid_white: float
     sid_flicker: float
     flicker_slope: float
@@ -64,13 +65,25 @@ class OperatingPoint:
     def sid_flicker_at(self, frequency):
         return self.sid_flicker * (100.0 / frequency) ** self.flicker_slope
 
+    def drain_noise(self, frequency):
+        return self.sid_white + self.sid_flicker_at(frequency)
+
+    @property
+    def cgg(self):
+        return self.capacitance["cgg"]
+
+    @property
+    def cdd(self):
+        """The drain's own capacitance with its junction."""
+        return self.capacitance["cdd"] + self.capacitance["capbd"]
+
     def figures(self):
         return {
             "vgs_v": self.vgs, "vds_v": self.vds, "vsb_v": self.vsb,
             "id_a": self.id, "id_w_a_per_um": self.id_w, "gm_s": self.gm, "gm_id_per_v": self.gm_id,
             "gds_s": self.gds, "gm_gds": self.gm_gds, "gmb_s": self.gmb,
             "vth_v": self.vth, "vdsat_v": self.vdsat,
-            "cgg_f": self.cgg, "cgd_f": self.cgd, "cdd_f": self.cdd,
+            **{f"{name}_f": value for name, value in self.capacitance.items()},
             "sid_white_a2_per_hz": self.sid_white, "sid_flicker_100hz_a2_per_hz": self.sid_flicker,
             "flicker_slope": self.flicker_slope, "gamma": self.gamma, "sigma_vth_v": self.sigma_vth,
         }
@@ -102,6 +115,9 @@ class Table:
         self._check_shapes(arrays)
         self.arrays = arrays
         self._splines = {}
+        self._length_cache = {}
+        self._bulk_rows = tuple(float(value) for value in self.vsb)
+        self._bulk_rows_noise = tuple(float(value) for value in self.noise_vsb)
 
     def _check_shapes(self, arrays):
         dc_shape = (self.lengths.size, self.vsb.size, self.vds.size, self.vgs.size)
@@ -136,16 +152,10 @@ class Table:
 
     def _bulk_weights(self, bulks, vsb):
         """Quadratic weights over the three bulk rows nearest vsb, since the body effect is curved."""
-        lower, upper, weight = self._brackets(bulks, vsb, "vsb")
-        if bulks.size < 3:
-            return ((lower, 1 - weight), (upper, weight))
-        start = int(np.clip(lower if weight >= 0.5 or lower == 0 else lower - 1, 0, bulks.size - 3))
-        rows = range(start, start + 3)
-        weights = []
-        for row in rows:
-            others = [bulks[other] for other in rows if other != row]
-            weights.append((row, float(np.prod([(vsb - other) / (bulks[row] - other) for other in others]))))
-        return weights
+        if not bulks[0] - 1e-12 <= vsb <= bulks[-1] + 1e-12:
+            self._brackets(bulks, vsb, "vsb")
+        rows = self._bulk_rows_noise if bulks is self.noise_vsb else self._bulk_rows
+        return _bulk_weights(rows, float(vsb))
 
     def _length_brackets(self, length):
         if length < MIN_LENGTH_UM - 1e-12:
@@ -153,8 +163,12 @@ class Table:
         if length < self.lengths[0] - 1e-12 or length > self.lengths[-1] + 1e-12:
             raise TableError(f"{self.path.name}: length {length:g} um is outside the table's "
                              f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
-        logs = np.log(self.lengths)
-        return self._brackets(logs, math.log(length), "log length")
+        found = self._length_cache.get(length)
+        if found is None:
+            found = self._brackets(np.log(self.lengths), math.log(length), "log length")
+            if len(self._length_cache) < 1024:
+                self._length_cache[length] = found
+        return found
 
     def value(self, name, length, vgs, vds, vsb):
         """One quantity of one finger; vgs may be an array."""
@@ -207,7 +221,7 @@ class Table:
 
     def vgs_for_density(self, length, density, vds, vsb):
         self._check_density(length, density)
-        grid = self._fine_vgs()
+        grid = self.vgs
         densities = self.value("id", length, grid, vds, vsb) / self.finger_width_um
         above = np.nonzero(densities >= density)[0]
         if above.size == 0 or above[0] == 0:
@@ -240,8 +254,9 @@ class Table:
         function = lambda v: self.value("gm", length, v, vds, vsb) / self.value("id", length, v, vds, vsb) - gm_id
         return brentq(function, grid[lower], grid[upper], xtol=1e-7)
 
-    def point(self, length, vds, vsb, *, vgs=None, density=None, gm_id=None, fingers=1):
-        """The operating point of a device of some fingers, from one of vgs, density or gm/ID."""
+    def point(self, length, vds, vsb, *, vgs=None, density=None, gm_id=None, fingers=1, checked=True):
+        """The operating point of a device of some fingers, from one of vgs, density or gm/ID; unchecked,
+        a density outside the usable range is read as it is."""
         given = [name for name, value in (("vgs", vgs), ("density", density), ("gm_id", gm_id)) if value is not None]
         if len(given) != 1:
             raise TableError(f"give exactly one of vgs, density or gm_id, not {given or 'none'}")
@@ -252,7 +267,8 @@ class Table:
         elif gm_id is not None:
             vgs = self.vgs_for_gm_id(length, gm_id, vds, vsb)
         values = {name: self.value(name, length, vgs, vds, vsb) for name in DC_ARRAYS}
-        self._check_density(length, values["id"] / self.finger_width_um)
+        if checked:
+            self._check_density(length, values["id"] / self.finger_width_um)
         noise = {name: self.value(name, length, vgs, vds, vsb) for name in NOISE_ARRAYS}
         slope = math.log(noise["sid_flicker"] / noise["sid_flicker_10k"]) / math.log(100.0)
         kelvin = self.temp + 273.15
@@ -261,11 +277,29 @@ class Table:
             fingers=fingers, vgs=float(vgs), vds=vds, vsb=vsb,
             id=fingers * values["id"], gm=fingers * values["gm"], gds=fingers * values["gds"],
             gmb=fingers * values["gmb"], vth=values["vth"], vdsat=values["vdsat"],
-            cgg=fingers * values["cgg"], cgd=fingers * values["cgd"],
-            cdd=fingers * (values["cdd"] + values["cjd"]),
+            capacitance={name: fingers * values[name] for name in CAPACITANCES},
             sid_white=fingers * noise["sid_white"], sid_flicker=fingers * noise["sid_flicker"],
             flicker_slope=slope, gamma=noise["sid_white"] / (4 * BOLTZMANN * kelvin * values["gm"]),
             sigma_vth=self.sigma_vth(length, fingers))
+
+
+@functools.lru_cache(maxsize=4096)
+def _bulk_weights(bulks, vsb):
+    upper = min(max(bisect.bisect_left(bulks, vsb), 1), len(bulks) - 1)
+    lower = upper - 1
+    weight = (vsb - bulks[lower]) / (bulks[upper] - bulks[lower])
+    if len(bulks) < 3:
+        return ((lower, 1 - weight), (upper, weight))
+    start = min(max(lower if weight >= 0.5 or lower == 0 else lower - 1, 0), len(bulks) - 3)
+    rows = range(start, start + 3)
+    weights = []
+    for row in rows:
+        product = 1.0
+        for other in rows:
+            if other != row:
+                product *= (vsb - bulks[other]) / (bulks[row] - bulks[other])
+        weights.append((row, product))
+    return tuple(weights)
 
 
 def _read(path):

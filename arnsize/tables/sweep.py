@@ -25,7 +25,10 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 NOISE_VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.0)
 NOISE_VSB = (0.0, 0.4, 0.8)
 NOISE_FREQUENCIES = (100.0, 1e3, 1e4, 1e5)
-PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "capbd")
+# the whole capacitance matrix as ngspice reports it (C_xy = dQx/dVy, signs kept), with the junctions
+CAPACITANCES = ("cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
+                "capbd", "capbs")
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat") + CAPACITANCES
 NGSPICE_LIMIT_S = 1800
 
 
@@ -170,9 +173,7 @@ def _grid_dc(job, raw):
     # ngspice gives a pfet's current and threshold as magnitudes already, so take magnitudes throughout
     for name in ("id", "vth", "vdsat"):
         arrays[name] = np.abs(arrays[name])
-    arrays["cgd"] = -arrays["cgd"]
     arrays["gmb"] = arrays.pop("gmbs")
-    arrays["cjd"] = arrays.pop("capbd")
     return arrays
 
 
@@ -281,6 +282,8 @@ def build(job, out, progress=print):
         "sigma_vth_v": sigma,
         "sigma_vth_basis": "the kit's matching constant over sqrt(L W) of one finger, in models_fet's delvto",
         "units": "A, S, F, V; values are for one finger; voltages and currents are magnitudes",
+        "capacitances": "C_xy = dQx/dVy of gate, drain and source, signs as ngspice reports them; "
+                        "capbd and capbs are the drain and source junctions to the bulk",
         "cpu_s": round(cpu, 2),
     }
     path = job.table_path(out)
