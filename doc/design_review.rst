@@ -572,8 +572,8 @@ and ran single-device ngspice decks at three corners and one Magic extraction.
      - One finger of each model against an ac run, within 0.3 degrees; the
        phase margin within 5 degrees at three corners and both vcm.
      - closed by tests/test_tables_simulated.py on the tables of 2026-12-23
-       (+0.09 and +0.05 degrees) and by ``make check`` of 2026-12-23 (phase
-       margin within 2.9 degrees at the six points, section Linear
+       (-0.013 and +0.002 degrees) and by ``arnsize check`` of 2026-12-23
+       (phase margin within 1.4 degrees at the six points, section Linear
        prediction runs).
    * - 27
      - A search filter with the prediction's tolerance added discards every
@@ -821,13 +821,20 @@ review's 31.5 and 28.2 degrees were measured on the sizing before attempt 1 of
 the gate, and the drop of 3.3 degrees is about the same on today's sizing.
 
 The prediction then moved from pole formulas to one linear circuit of the
-whole OTA with every entry of each finger group's capacitance matrix (user
-guide, page Sizing AZ1, section Predicted and simulated loop). In ``make
-check`` of 2026-12-23 all 330 comparisons, the phase margin among them, were
-within tolerance, with the phase margin 2.9 degrees low at most (ss_hot,
-vcm 1.0 V) and the UGB 2.8 percent high at most. The pole formulas had
-predicted 50.6 degrees at ss_hot, vcm 0.3 V, where the schematic without areas
-gave 26.7.
+whole OTA with every entry of each finger group's capacitance matrix and its
+gate overlaps, and the tail's current is read at its drain voltage (user
+guide, page Sizing AZ1, section Predicted and simulated loop). In the run of
+``arnsize check`` with the logs of ``make check`` (2026-12-23) all 330
+comparisons, the phase margin among them, were within tolerance, with the
+phase margin 0.7 to 1.4 degrees high and the UGB at most 0.6 percent high. The
+pole formulas had predicted 50.6 degrees at ss_hot, vcm 0.3 V, where the
+schematic without areas gave 26.7.
+
+An ac run of one nfet_01v8 finger of 4/4 um (tests/test_tables_simulated.py,
+2026-12-23) showed that the kit's models keep the gate overlaps out of the
+capacitance matrix that ngspice reports: its gate current per volt on the
+drain was 1.57e-8 S at 2.4 MHz, where cgd alone gives 8.6e-10 S. The tables
+now hold cgdo, cgso and cgbo beside the matrix.
 
 The hand calculation of tests/test_benches.py that holds the bench's UGB to
 gm over the 2 pF load within 10 percent now misses, at 11.1 percent under it

@@ -114,16 +114,20 @@ of the reference stops the tool with a message and exit code 2.
 How the prediction works
 ------------------------
 
-The tool solves the node voltages from the tables with the mirrors taken as
-ideal: the reference diode and its degeneration drop, the bias diodes (a series
-stack finger by finger, its lower fingers in triode), the folding nodes under
-the NMOS cascodes, the mirror gate and the common source of the pair at each
-input level.
+The tool solves the node voltages from the tables: the reference diode and its
+degeneration drop, the bias diodes (a series stack finger by finger, its lower
+fingers in triode), the folding nodes under the NMOS cascodes, the mirror gate
+and the common source of the pair at each input level. The tail's current is
+read from the tables at the tail's own drain voltage, because the tail comes
+near triode at the top of the input range, and the other mirrors are taken as
+ideal. This matters because the cascode branches carry what the input devices
+leave of the sinks' current, so a tail 2 percent short moves 0.07 uA into each
+0.6 uA branch, about 11 percent more.
 
 The small-signal figures then come from one linear circuit of the whole OTA.
 Every finger group of the schematic, bias legs included, becomes gm, gds and
-gmb with its whole capacitance matrix and its junctions, each read from the
-tables at the group's own bias, and a series stack keeps its inner node. inp
+gmb with its whole capacitance matrix, its junctions and its gate overlaps,
+each read from the tables at the group's own bias, and a series stack keeps its inner node. inp
 is driven, inn is held at its bias as the benches' servo holds it, the rails
 are grounded and the 2 pF load sits on out. The node equations are solved over
 frequency with NumPy. The DC gain and the phase are read at 0.1 Hz and above,
@@ -137,17 +141,16 @@ The report lists the poles and zeros of the circuit below ten times the UGB at
 each corner and input level. Many poles sit beside a zero of nearly the same
 frequency, so they hardly touch the loop. At ss_hot, vcm 0.3 V the run of
 ``arnsize size targets/az1.yaml`` on 2026-12-23 shows the dominant pole at
-92.5 Hz, and the poles at 147 kHz, 724 kHz, 1.55 MHz and -2.92 +/- j2.43 MHz
+92.4 Hz, and the poles at 148 kHz, 688 kHz, 1.53 MHz and -2.94 +/- j2.42 MHz
 each beside a zero. What remains below the UGB's tenfold is a real pole at
-5.41 MHz, a complex pair of poles at -2.78 +/- j7.99 MHz, a complex pair of
-zeros at 0.056 +/- j11.4 MHz, which lies just in the right half-plane, a zero
-in the right half-plane at 12.7 MHz, and poles from 10 to 24 MHz with their
-zeros beside them.
+5.23 MHz, a complex pair of poles at -2.95 +/- j7.75 MHz, a complex pair of
+zeros at -0.215 +/- j11.2 MHz, a zero in the right half-plane at 12.8 MHz, and
+poles from 10 to 23 MHz with their zeros beside them.
 
 At the end of its report the tool prints the CPU time of the six predictions
 at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, measured after the tables are
 loaded. In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 they took
-1517 ms, against a budget of 20 ms, most of it in the bias solve's inversions
+1700 ms, against a budget of 20 ms, most of it in the bias solve's inversions
 of the tables. The figure stands in signoff/pending.
 
 The gate before layout
@@ -233,15 +236,15 @@ take 78 s of wall time (stage size of ``make test``).
    * - UGB, at least 2.4 MHz
      - 3.19 MHz
      - ss_hot, 0.3 V
-     - 3.26 MHz
+     - 3.21 MHz
    * - white noise, at most 45 nV/rtHz
      - 43.49 nV/rtHz
      - ss_hot, 1.0 V
-     - 42.55 nV/rtHz
+     - 43.52 nV/rtHz
    * - offset sigma, at most 1.0 mV
      - 0.686 mV
      - ff_cold, 1.0 V
-     - 0.671 mV
+     - 0.693 mV
    * - least headroom of a saturated device
      - 72 mV (sink)
      - ff_cold, 1.0 V
@@ -340,42 +343,42 @@ day).
      - at least 150 MOhm
      - 854.4 MOhm
      - ss_hot, 0.3 V
-     - 855.0 MOhm
+     - 854.8 MOhm
    * - integrator ripple
      - at most 100 nV
      - 52.66 nV
      - ss_hot, 0.3 V
-     - 52.58 nV
+     - 52.59 nV
    * - white noise
      - at most 50 nV/rtHz
      - 43.49 nV/rtHz
      - ss_hot, 1.0 V
-     - 42.55 nV/rtHz
+     - 43.52 nV/rtHz
    * - UGB into 2 pF
      - at least 2 MHz
      - 3.19 MHz
      - ss_hot, 0.3 V
-     - 3.26 MHz
+     - 3.21 MHz
    * - offset, mean and 3 sigma
      - within 4 mV
      - 1.72 mV (sigma 0.56 mV)
      - tt, 1.0 V, 40 samples
-     - 1.95 mV (sigma 0.65 mV)
+     - 2.02 mV (sigma 0.67 mV)
    * - phase margin (stretch)
      - at least 60 deg
      - 23.2 deg
      - ss_hot, 0.3 V
-     - 25.0 deg
+     - 23.9 deg
    * - 1/f corner (stretch)
      - at most 10 kHz
      - 4.84 kHz
      - ff_cold, 1.0 V
-     - 4.85 kHz
+     - 4.94 kHz
    * - DC gain at the range edges (stretch)
      - at least 75 dB
      - 83.78 dB
      - tt, 0.0 V
-     - 83.88 dB
+     - 83.78 dB
 
 Every binding row is met on the schematic at the three corners and both input
 levels, and so is the gate before layout.
@@ -385,9 +388,10 @@ until the second release of the benches, so the resistor loaded the output.
 Every output resistance and DC gain measured before then reads low.
 
 At the range edges the tail (1.3 V) or the input pair (0.0 V) leaves
-saturation. The bias solve does not model that, so the gain at 1.3 V is
-predicted 11.8 dB high (95.91 against 84.09 dB), and the range-edge figures are
-not held by the prediction check.
+saturation. With the tail's current read at its drain voltage the gain at the
+edges is predicted within 0.03 dB (84.06 against 84.09 dB at 1.3 V), where the
+ideal tail had put it 11.8 dB high. The range-edge figures are not held by the
+prediction check.
 
 The mirror devices are 24 um2 each, under the 64 um2 of Architecture's starting
 budget, because their gate capacitance sets the pole that limits the phase
@@ -416,36 +420,57 @@ the same day, run on build/az1/az1.spice, agree with them to the digits shown.
      - UGB, predicted / simulated
      - DC gain, predicted / simulated
    * - tt, 0.3 V
-     - 27.8 / 25.9 deg
-     - 3.735 / 3.674 MHz
-     - 95.08 / 94.99 dB
+     - 26.9 / 25.9 deg
+     - 3.683 / 3.674 MHz
+     - 95.06 / 94.99 dB
    * - tt, 1.0 V
-     - 28.5 / 30.3 deg
-     - 3.752 / 3.666 MHz
-     - 95.87 / 95.45 dB
+     - 31.1 / 30.3 deg
+     - 3.672 / 3.666 MHz
+     - 95.54 / 95.45 dB
    * - ss_hot, 0.3 V
-     - 25.0 / 23.2 deg
-     - 3.257 / 3.191 MHz
+     - 23.9 / 23.2 deg
+     - 3.210 / 3.191 MHz
      - 91.60 / 91.59 dB
    * - ss_hot, 1.0 V
-     - 25.3 / 28.2 deg
-     - 3.317 / 3.228 MHz
-     - 96.16 / 95.55 dB
+     - 28.9 / 28.2 deg
+     - 3.244 / 3.228 MHz
+     - 95.74 / 95.55 dB
    * - ff_cold, 0.3 V
-     - 28.4 / 25.9 deg
-     - 4.221 / 4.161 MHz
-     - 94.66 / 94.63 dB
+     - 27.4 / 25.9 deg
+     - 4.166 / 4.161 MHz
+     - 94.65 / 94.63 dB
    * - ff_cold, 1.0 V
-     - 29.1 / 29.8 deg
-     - 4.227 / 4.147 MHz
-     - 94.99 / 94.66 dB
+     - 31.0 / 29.8 deg
+     - 4.148 / 4.147 MHz
+     - 94.67 / 94.66 dB
 
-Every phase margin lands within 2.9 degrees of the schematic's, and every UGB
-within 2.8 percent. The pole formulas that came before predicted 50.6 degrees
-at ss_hot, vcm 0.3 V. Note that the schematic's phase margin rises by 2.3 to
-4.4 degrees from vcm 0.3 to 1.0 V, while the prediction rises by 0.3 to
-0.7 degrees, so the prediction is high at 0.3 V and low at 1.0 V. The cause
-has not been found.
+Every phase margin lands within 1.5 degrees of the schematic's, on the high
+side, and every UGB within 0.6 percent. Three steps brought it there, each
+measured with ``arnsize check`` on the same sizes and netlist (2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prediction
+     - Phase margin error
+     - UGB error
+   * - pole formulas (folding node and mirror doublet)
+     - about +24 degrees
+     - -10.1 percent
+   * - linear circuit with the capacitance matrix, ideal tail
+     - -2.9 to +2.4 degrees, low at vcm 1.0 V and high at 0.3 V
+     - +1.5 to +2.8 percent
+   * - the tail's current read at its drain voltage
+     - +1.7 to +2.5 degrees
+     - +1.2 to +2.1 percent
+   * - the gate overlaps added to the matrix
+     - +0.7 to +1.4 degrees
+     - 0.0 to +0.6 percent
+
+The first row compares with the netlist without junction areas, the day's
+earlier run. The gate overlaps (cgdo, cgso and cgbo) are reported by ngspice
+apart from the matrix, and the NMOS and PMOS cascodes couple the output and
+the folding nodes into their gate bias nodes through them.
 
 The prediction check
 --------------------
@@ -498,7 +523,8 @@ both. The check ends with ``arnsize check: PASS`` or ``FAIL``, and exit code 0
 or 1. A missing table, netlist or log, a garbled sizes file or log, or a figure
 that ngspice did not print stops it with exit code 2.
 
-In the ``make check`` run of 2026-12-23, all 330 comparisons were within
+In the run of ``arnsize check`` with the logs of ``make check`` (2026-12-23),
+all 330 comparisons were within
 tolerance and the miss lists were equal (phase margin at every corner and
 level, a stretch row). The largest errors were:
 
@@ -512,30 +538,26 @@ level, a stretch row). The largest errors were:
      - -0.6 percent
      - ff_cold, 1.0 V (a sink finger)
    * - gm of a group, at the predicted bias
-     - -10.5 percent
-     - ss_hot, 1.0 V (mirror, diode side)
+     - +4.2 percent
+     - ff_cold, 0.3 V (mirror, diode side)
    * - output resistance
-     - +5.0 percent
+     - +2.1 percent
      - ss_hot, 1.0 V
    * - UGB
-     - +2.8 percent
-     - ss_hot, 1.0 V
+     - +0.6 percent
+     - ss_hot, 0.3 V
    * - phase margin
-     - -2.9 degrees
-     - ss_hot, 1.0 V
+     - +1.4 degrees
+     - ff_cold, 0.3 V
    * - white noise
-     - -2.2 percent
-     - ss_hot, 1.0 V
+     - +0.3 percent
+     - ff_cold, 1.0 V
    * - folding node
-     - +9.0 mV
+     - +2.3 mV
      - ss_hot, 1.0 V
    * - offset sigma
-     - -3.9 percent
-     - ss_hot, 1.0 V
-
-With the pole formulas the UGB was predicted 10.1 percent low, and the phase
-margin 24 degrees high, in the ``make check`` run before the linear circuit
-replaced them.
+     - +1.1 percent
+     - ff_cold, 1.0 V
 
 A run whose gain never falls through 0 dB prints no UGB and no phase margin,
 and the check then stops as undecided. A run that prints only one of the two

@@ -106,6 +106,9 @@ Each value is for one finger.
    * - capbd, capbs
      - drain and source junction capacitance to the bulk
      - dc sweep
+   * - cgso, cgdo, cgbo
+     - gate overlap capacitance to source, drain and bulk
+     - dc sweep
    * - sid_white
      - drain-noise current density at 100 kHz less its 1/f part (A^2/Hz)
      - ``.noise``
@@ -118,8 +121,13 @@ The matrix is not symmetric. In saturation cdg is large and cgd is nearly zero
 and cgd -0.011 fF, with gm 3.24 uS, as ``arnsize lookup`` reads the tables of
 2026-12-23), so its drain current lags the gate voltage by 8.4 degrees at
 2.4 MHz. The bulk's row is not stored, because every column of the matrix
-sums to zero. The linear circuit of the prediction stamps every entry (page
-Sizing AZ1). Tables of the earlier format, which held only cgg, cgd, cdd and
+sums to zero. The kit's models keep the gate overlaps out of the matrix, and
+ngspice reports them apart, so the table holds them too. Left out, they would
+hide most of the gate-drain coupling of a saturated nfet: one 4/4 um finger of
+nfet_01v8 passed 1.57e-8 S of gate current per volt on its drain at 2.4 MHz in
+an ac run, where cgd alone gives 8.6e-10 S (tests/test_tables_simulated.py,
+2026-12-23). The linear circuit of the prediction stamps
+every entry and the overlaps (page Sizing AZ1). Tables of the earlier format, which held only cgg, cgd, cdd and
 the drain junction, are refused with a message that names the format.
 
 The white density is what the kit gives, and it is well above 4kT(2/3)gm. The
@@ -217,8 +225,12 @@ column says so.
      - nfet_01v8 4/4 at 0.4 uA, 0.6125 V and 0.1 V of bulk voltage, and
        pfet_01v8_lvt 10/6 at 0.2125 uA and 0.7125 V, both off the grid
        (``tests/test_tables_simulated.py`` on the tables of 2026-12-23)
-     - +0.09 and +0.05 degrees of phase (-2.64 against -2.73 and -8.36
-       against -8.42 degrees), -0.5 % and 0.0 % of magnitude
+     - -0.013 and +0.002 degrees of phase (-2.738 against -2.725 and
+       -8.414 against -8.416 degrees), -0.5 % and 0.0 % of magnitude
+   * - Gate current per volt on the drain at 2.4 MHz, cgd and the overlap
+       cgdo from the table against an ac run (limit 2 %)
+     - the same two fingers
+     - 0.00 % and -0.02 %
    * - sigma(VTH) (limit 15 %)
      - 200 fingers each of nfet_01v8 4/1 and pfet_01v8_lvt 10/4 in the kit's
        tt_mm section with a fixed seed
@@ -249,10 +261,11 @@ A table costs one ngspice start (about 4 s to load the library), a dc sweep of
 ngspice CPU, 200 s of wall time for all nine tables. In the CI run of
 ``.ci/run`` on a clean clone pinned to two cores (2026-12-22) the table stage
 took 138, 142 and 146 s of ngspice CPU for tt, ss_hot and ff_cold, and 238 s of
-wall time. With the whole capacitance matrix saved (14 capacitances in place of 4), the
-run of ``arnsize tables targets/az1.yaml`` on eight cores (2026-12-23), which
-sweeps 15 tables (five device widths at three corners), took 208, 205 and
-211 s of ngspice CPU for tt, ss_hot and ff_cold, and 97 s of wall time. The same command with
+wall time. With the whole capacitance matrix saved (14 capacitances in place of 4, before
+the overlaps were added), the table stage of the CI run of ``.ci/run`` on two
+cores (2026-12-23), which sweeps 15 tables (five device widths at three corners),
+took 267, 195 and 221 s of ngspice CPU for tt, ss_hot and ff_cold, and 396 s
+of wall time. The same command with
 ``--lengths`` gave the smaller rows of the table below. The cost grows about
 in proportion to the number of lengths, by roughly 25 to 30 s of CPU for each
 added length over the three corners, on top of the nine library loads.

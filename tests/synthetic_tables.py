@@ -32,7 +32,7 @@ FLOOR_VGS = 0.2
 
 # the rest of the capacitance matrix, fF per um of width, each linear in vsb and log(L)
 MATRIX = {"cgs": -3.0, "cgd": -0.01, "cgb": -2.0, "cdg": -1.0, "cdd": 0.2, "cds": 1.2, "cdb": -0.4,
-          "csg": -1.5, "csd": -0.05, "css": 2.5, "csb": -0.9}
+          "csg": -1.5, "csd": -0.05, "css": 2.5, "csb": -0.9, "cgso": 0.25, "cgdo": 0.25, "cgbo": 0.001}
 
 
 def thermal_voltage(temp):

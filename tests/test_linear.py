@@ -106,9 +106,22 @@ def test_transcapacitance_gives_the_drain_current_its_lag():
     assert math.degrees(np.angle(current)) == pytest.approx(math.degrees(np.angle(hand)), abs=0.01)
 
 
+def test_gate_overlap_couples_gate_and_drain_both_ways():
+    overlap, frequency = 1e-15, 3.7e6
+    network = linear.Circuit({"g": 0.0, "s": 0.0, "b": 0.0})
+    network.transistor("m", "M", "d", "g", "s", "b", 0.0, 0.0, 0.0, quiet(cgdo=overlap))
+    network.admittance("d", "s", conductance=1.0)
+    network.held["g"] = 1.0
+    drain = network.transfer([frequency], "d")[0]
+    hand = 2j * math.pi * frequency * overlap
+    print(f"drain {drain:.6g} V over 1 ohm, hand {hand:.6g}")
+    assert drain == pytest.approx(hand, rel=1e-6)
+
+
 def test_charge_is_conserved_by_the_bulk_row():
     matrix = quiet(cgg=90e-15, cgs=-40e-15, cgd=-1e-18, cgb=-50e-15, cdg=-15e-15, cdd=1e-17, cds=20e-15,
-                   cdb=-5e-15, csg=-22e-15, csd=3e-18, css=30e-15, csb=-8e-15, capbd=4e-15, capbs=6e-15)
+                   cdb=-5e-15, csg=-22e-15, csd=3e-18, css=30e-15, csb=-8e-15, capbd=4e-15, capbs=6e-15,
+                   cgso=1e-15, cgdo=1e-15, cgbo=1e-18)
     network = linear.Circuit({})
     network.transistor("m", "M", "d", "g", "s", "b", 0.0, 0.0, 0.0, matrix)
     _, _, g, c, _, _ = network._matrices()

@@ -470,8 +470,13 @@ AC_LINE = re.compile(r"^(\w+)_(real|imag)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def table_admittance(point):
-    """gm with the drain row's gate entry as a transcapacitance."""
-    return point.gm + 2j * math.pi * AC_HZ * point.capacitance["cdg"]
+    """gm with the drain row's gate entry as a transcapacitance, less the gate-drain overlap."""
+    return point.gm + 2j * math.pi * AC_HZ * (point.capacitance["cdg"] - point.capacitance["cgdo"])
+
+
+def table_gate_from_drain(point):
+    """Gate current per volt on the drain: the gate row's drain entry less the overlap."""
+    return 2j * math.pi * AC_HZ * (point.capacitance["cgd"] - point.capacitance["cgdo"])
 
 
 def ac_admittances(log):
@@ -483,10 +488,11 @@ def ac_admittances(log):
             parts[(match[1], match[2])] = float(match[3])
     found = {}
     for case in AC_CASES:
-        missing = [part for part in ("real", "imag") if (f"y{case.name}", part) not in parts]
-        if missing:
-            raise ValueError(f"the ac run printed no {' or '.join(f'y{case.name}_{part}' for part in missing)}")
-        found[case.name] = complex(parts[(f"y{case.name}", "real")], parts[(f"y{case.name}", "imag")])
+        for name in (f"y{case.name}", f"w{case.name}"):
+            missing = [part for part in ("real", "imag") if (name, part) not in parts]
+            if missing:
+                raise ValueError(f"the ac run printed no {' or '.join(f'{name}_{part}' for part in missing)}")
+            found[name] = complex(parts[(name, "real")], parts[(name, "imag")])
     return found
 
 
@@ -504,6 +510,18 @@ def ac_run(tmp_path_factory, cpu_total):
         control += [f"let y{case.name}_real = -real(i(vd{case.name}))",
                     f"let y{case.name}_imag = -imag(i(vd{case.name}))",
                     f"print y{case.name}_real y{case.name}_imag"]
+
+        # a copy of the finger driven at its drain, its gate current read
+        copy = replace(case, name="w" + case.name)
+        devices, _ = fingers_of(copy, points[case.name].vgs)
+        driven = [line.replace(f"vdw{case.name} dw{case.name} 0 {copy.sign * copy.vds:.9g}",
+                               f"vdw{case.name} dw{case.name} 0 dc {copy.sign * copy.vds:.9g} ac 1")
+                  for line in devices]
+        assert sum(line.endswith(" ac 1") for line in driven) == 1, "the drain source of the copy takes no ac"
+        lines += driven
+        control += [f"let w{case.name}_real = -real(i(vgw{case.name}))",
+                    f"let w{case.name}_imag = -imag(i(vgw{case.name}))",
+                    f"print w{case.name}_real w{case.name}_imag"]
     control += ["quit", ".endc", ".end"]
     folder = tmp_path_factory.mktemp("ac_run")
     simulate(folder, "\n".join(lines + control) + "\n", "ac_run.sp")
@@ -514,7 +532,7 @@ def ac_run(tmp_path_factory, cpu_total):
 def test_drain_current_phase_at_2_4_mhz_matches_ngspice(ac_run, case):
     points, simulated = ac_run
     table = table_admittance(points[case.name])
-    ac = simulated[case.name]
+    ac = simulated["y" + case.name]
     lag = math.degrees(cmath.phase(table)) - math.degrees(cmath.phase(ac))
     ratio = abs(table) / abs(ac) - 1
     print(f"tables: {case.label}: drain current phase {math.degrees(cmath.phase(table)):.3f} deg from the table, "
@@ -523,7 +541,19 @@ def test_drain_current_phase_at_2_4_mhz_matches_ngspice(ac_run, case):
     assert abs(ratio) <= MAGNITUDE_TOLERANCE
 
 
+@pytest.mark.parametrize("case", AC_CASES, ids=lambda case: case.model)
+def test_gate_current_from_the_drain_holds_the_overlap(ac_run, case):
+    points, simulated = ac_run
+    table = table_gate_from_drain(points[case.name]).imag
+    ac = simulated["w" + case.name].imag
+    matrix_only = 2 * math.pi * AC_HZ * points[case.name].capacitance["cgd"]
+    print(f"tables: {case.label}: gate current per volt on the drain {table:.4g} S from the table, {ac:.4g} S "
+          f"from ngspice ({table / ac - 1:+.2%}), {matrix_only:.4g} S without the overlap")
+    assert table == pytest.approx(ac, rel=MAGNITUDE_TOLERANCE)
+
+
 def test_ac_log_without_a_case_fails():
-    log = "fa_real = 1e-6\nfa_imag = -1e-7\nyfa_real = 1e-6\nyfa_imag = -1e-7\nyfl_real = 2e-6\n"
-    with pytest.raises(ValueError, match="printed no yfl_imag"):
+    log = ("fa_real = 1e-6\nfa_imag = -1e-7\nyfa_real = 1e-6\nyfa_imag = -1e-7\nwfa_real = 0\nwfa_imag = -1e-8\n"
+           "yfl_real = 2e-6\nyfl_imag = -1e-7\nwfl_real = 0\n")
+    with pytest.raises(ValueError, match="printed no wfl_imag"):
         ac_admittances(log)

@@ -71,8 +71,8 @@ class Circuit:
             self._add(table, minus, control_minus, value)
 
     def transistor(self, name, group, drain, gate, source, bulk, gm, gds, gmb, capacitance, noise=None):
-        """A finger group: gm, gds and gmb, every entry of its capacitance matrix and its junctions,
-        and its drain noise from drain to source."""
+        """A finger group: gm, gds and gmb, every entry of its capacitance matrix, its junctions and
+        gate overlaps, and its drain noise from drain to source."""
         nets = {"d": drain, "g": gate, "s": source, "b": bulk}
         self.transconductance(drain, source, gate, source, gm)
         self.admittance(drain, source, conductance=gds)
@@ -89,6 +89,9 @@ class Circuit:
             self._add(self.capacitance, nets["b"], nets["b"], -value)
         self.admittance(drain, bulk, capacitance=capacitance["capbd"])
         self.admittance(source, bulk, capacitance=capacitance["capbs"])
+        self.admittance(gate, drain, capacitance=capacitance["cgdo"])
+        self.admittance(gate, source, capacitance=capacitance["cgso"])
+        self.admittance(gate, bulk, capacitance=capacitance["cgbo"])
         if noise is not None:
             self.noise.append(NoiseSource(name, group, drain, source, noise))
 

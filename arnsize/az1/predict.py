@@ -20,6 +20,8 @@ BUDGET_MS = 20.0
 # fixed points settle within these many passes
 PASSES = 40
 TOLERANCE_V = 1e-6
+TAIL_PASSES = 4
+TAIL_TOLERANCE = 1e-5
 WHITE_HZ = 1e5
 SATURATED = ("tail", "input_pair", "sink", "nmos_cascode", "pmos_cascode", "mirror")
 
@@ -156,14 +158,12 @@ def _stack(table, device, current, drop, what):
 
 
 def solve(sizes, tables, condition, output_v):
-    """Node voltages of the sized OTA at one condition, mirrors taken as ideal."""
+    """Node voltages of the sized OTA at one condition. The tail's current is read at the tail's own drain
+    voltage, because the tail nears triode at the top of the input range; the other mirrors are taken as
+    ideal."""
     devices = sizes.devices
     unit = sizes.reference_ua * 1e-6 * condition.reference
     vdd = condition.vdd
-    pair_current = unit * devices["tail"].fingers / 2
-    cascode_current = unit * devices["sink"].fingers - pair_current
-    if cascode_current <= 0:
-        raise TableError("the sinks carry no more than the input pair, so the cascodes starve")
     nodes = {"vdd": vdd, "vss": 0.0, "inp": condition.vcm, "inn": condition.vcm, "out": output_v}
 
     # bias voltages
@@ -179,6 +179,41 @@ def solve(sizes, tables, condition, output_v):
     ncas = devices["ncas_bias"]
     nodes["ncas"], inner = _stack(tables(ncas), ncas, unit, drop, "ncas diode")
     nodes.update({circuit.stack_net("MNN", step): value for step, value in enumerate(inner, 1)})
+
+    # the pair's current, half of what the tail passes at its drain voltage
+    tail_table = tables(tail)
+
+    def excess(current):
+        _signal_nodes(sizes, tables, condition, nodes, unit, current)
+        flowing = tail.fingers * tail_table.value("id", tail.length_um, vdd - nodes["pbias"],
+                                                  max(vdd - nodes["tail"], tail_table.vds[0]), 0.0) / 2
+        return flowing / current - 1
+
+    # Plain passes settle in two or three while the tail is saturated; a tail in triode feeds back
+    # harder than that, so the current is then bracketed.
+    ideal = unit * tail.fingers / 2
+    pair_current = ideal
+    for _ in range(TAIL_PASSES):
+        error = excess(pair_current)
+        if abs(error) < TAIL_TOLERANCE:
+            break
+        pair_current *= 1 + error
+    else:
+        if excess(0.5 * ideal) <= 0 or excess(ideal) >= 0:
+            raise TableError("the tail current is not bracketed between half and all of its ideal value")
+        pair_current = brentq(excess, 0.5 * ideal, ideal, rtol=TAIL_TOLERANCE)
+        excess(pair_current)
+    return nodes, unit, pair_current, unit * devices["sink"].fingers - pair_current
+
+
+def _signal_nodes(sizes, tables, condition, nodes, unit, pair_current):
+    """Nodes of the signal path for a given current in each input device; returns each cascode
+    branch's current."""
+    devices = sizes.devices
+    vdd, output_v = condition.vdd, nodes["out"]
+    cascode_current = unit * devices["sink"].fingers - pair_current
+    if cascode_current <= 0:
+        raise TableError("the sinks carry no more than the input pair, so the cascodes starve")
 
     # folding nodes under the nmos cascodes
     cascode = devices["nmos_cascode"]
@@ -215,7 +250,7 @@ def solve(sizes, tables, condition, output_v):
         lambda s: condition.vcm + _gate(tables(pair), pair.length_um, pair_current / pair.fingers,
                                         max(s - nodes["fn"], 0.05), 0.0),
         condition.vcm + 0.5, "pair source")
-    return nodes, unit, pair_current, cascode_current
+    return cascode_current
 
 
 def _point(tables, device, fingers, vgs, vds, vsb, checked=True):

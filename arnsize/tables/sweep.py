@@ -25,9 +25,10 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 NOISE_VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.0)
 NOISE_VSB = (0.0, 0.4, 0.8)
 NOISE_FREQUENCIES = (100.0, 1e3, 1e4, 1e5)
-# the whole capacitance matrix as ngspice reports it (C_xy = dQx/dVy, signs kept), with the junctions
+# the whole capacitance matrix as ngspice reports it (C_xy = dQx/dVy, signs kept), the junctions, and the
+# gate overlaps, which the kit's BSIM4 cards keep out of the matrix (about 0.25 fF per um of nfet_01v8 width)
 CAPACITANCES = ("cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
-                "capbd", "capbs")
+                "capbd", "capbs", "cgso", "cgdo", "cgbo")
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat") + CAPACITANCES
 NGSPICE_LIMIT_S = 1800
 
@@ -283,7 +284,8 @@ def build(job, out, progress=print):
         "sigma_vth_basis": "the kit's matching constant over sqrt(L W) of one finger, in models_fet's delvto",
         "units": "A, S, F, V; values are for one finger; voltages and currents are magnitudes",
         "capacitances": "C_xy = dQx/dVy of gate, drain and source, signs as ngspice reports them; "
-                        "capbd and capbs are the drain and source junctions to the bulk",
+                        "capbd and capbs are the drain and source junctions to the bulk, cgso, cgdo and cgbo the gate "
+                        "overlaps, which the matrix leaves out",
         "cpu_s": round(cpu, 2),
     }
     path = job.table_path(out)

@@ -19,11 +19,11 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 
 ## gm/ID tables
 
-`arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the whole capacitance matrix of gate, drain and source with the junctions, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. The user guide's page gm/ID tables describes the sweep, the contents, the usable range and the lookup.
+`arnsize tables targets/az1.yaml` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at each corner of the limits file that the target names (tt, ss_hot and ff_cold), at the finger width that each device role of the target uses, and writes build/tables/CORNER/DEVICE_wWIDTH.npz. Each table holds ID, gm, gds, gmb, the whole capacitance matrix of gate, drain and source with the junctions and gate overlaps, VTH, VDSAT and the white and 1/f drain-noise densities from `.noise`, at lengths from 0.35 to 12 um, with its usable current-density range and the threshold spread of a finger in its header. `--crossing sf:-40` adds a further process and temperature. `arnsize lookup` gives one operating point from a table at a given length, drain and bulk voltage, and gm/ID, current density or gate voltage. The user guide's page gm/ID tables describes the sweep, the contents, the usable range and the lookup.
 
 ## AZ1
 
-`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role, the poles and zeros below ten times the UGB and the miss list, then the CPU time of the six predictions at the corners. The small-signal figures come from one linear circuit of the whole OTA, each finger group with gm, gds, gmb and its whole capacitance matrix from the tables at its own bias, solved over frequency. It then simulates the sized schematic in ngspice at the three corners and at every crossing of the target, at vcm 0.3 and 1.0 V, prints the headroom of every device role and the gate figures, and writes the sizes only when the gate before layout is passed at the three corners: every saturated device 50 mV above its saturation voltage, every degeneration device in triode, at least 88 dB and 2.4 MHz, at most 45 nV/rtHz and 1.0 mV of offset sigma, and every binding row met. Otherwise it stops with exit code 1. The crossings are printed and listed, never stopping it. The user guide's page Sizing AZ1 describes the circuit, the target file, the prediction and the gate, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`, and the page Crossings gives the runs at the crossings.
+`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role, the poles and zeros below ten times the UGB and the miss list, then the CPU time of the six predictions at the corners. The small-signal figures come from one linear circuit of the whole OTA, each finger group with gm, gds, gmb, its whole capacitance matrix and its gate overlaps from the tables at its own bias, solved over frequency. It then simulates the sized schematic in ngspice at the three corners and at every crossing of the target, at vcm 0.3 and 1.0 V, prints the headroom of every device role and the gate figures, and writes the sizes only when the gate before layout is passed at the three corners: every saturated device 50 mV above its saturation voltage, every degeneration device in triode, at least 88 dB and 2.4 MHz, at most 45 nV/rtHz and 1.0 mV of offset sigma, and every binding row met. Otherwise it stops with exit code 1. The crossings are printed and listed, never stopping it. The user guide's page Sizing AZ1 describes the circuit, the target file, the prediction and the gate, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`, and the page Crossings gives the runs at the crossings.
 
 `arnsize check design/az1/az1.sizes.yaml` holds the prediction to ngspice with one deck for each corner and input level: gm of every device, output resistance, UGB and white noise within 15 percent, the phase margin within 5 degrees of the ac analysis, the folding node within 15 mV, the offset sum within 15 percent of a second simulation from 1 mV gate sources, and the predicted miss list equal to the simulated one. `--signoff-sim` adds the logs of `signoff sim`, whose missed rows must match too. It ends with `arnsize check: PASS` or `FAIL`.
 
