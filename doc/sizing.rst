@@ -151,7 +151,10 @@ At the end of its report the tool prints the CPU time of the six predictions
 at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, measured after the tables are
 loaded. In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 they took
 1700 ms, against a budget of 20 ms, most of it in the bias solve's inversions
-of the tables. The figure stands in signoff/pending.
+of the tables. In the CI run of ``.ci/run`` on two cores the same day they took
+2958 ms. The figure includes the set-up of the splines that the first
+prediction reads, and it is process CPU time, so it varies with the machine's
+load. It stands in signoff/pending.
 
 The gate before layout
 ----------------------

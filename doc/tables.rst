@@ -261,10 +261,10 @@ A table costs one ngspice start (about 4 s to load the library), a dc sweep of
 ngspice CPU, 200 s of wall time for all nine tables. In the CI run of
 ``.ci/run`` on a clean clone pinned to two cores (2026-12-22) the table stage
 took 138, 142 and 146 s of ngspice CPU for tt, ss_hot and ff_cold, and 238 s of
-wall time. With the whole capacitance matrix saved (14 capacitances in place of 4, before
-the overlaps were added), the table stage of the CI run of ``.ci/run`` on two
-cores (2026-12-23), which sweeps 15 tables (five device widths at three corners),
-took 267, 195 and 221 s of ngspice CPU for tt, ss_hot and ff_cold, and 396 s
+wall time. With the whole capacitance matrix and the gate overlaps saved (17 capacitances
+in place of 4), the table stage of the CI run of ``.ci/run`` on two cores
+(2026-12-23), which sweeps 15 tables (five device widths at three corners),
+took 300, 234 and 197 s of ngspice CPU for tt, ss_hot and ff_cold, and 410 s
 of wall time. The same command with
 ``--lengths`` gave the smaller rows of the table below. The cost grows about
 in proportion to the number of lengths, by roughly 25 to 30 s of CPU for each
