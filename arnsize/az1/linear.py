@@ -61,14 +61,13 @@ class Circuit:
             self._add(table, a, b, -value)
             self._add(table, b, a, -value)
 
-    def transconductance(self, plus, minus, control_plus, control_minus, gm, cm=0.0):
-        """A current (gm + j w cm) (v(control_plus) - v(control_minus)) drawn from net plus and
-        delivered into net minus, as a drain current flows from drain to source."""
-        for table, value in ((self.conductance, gm), (self.capacitance, cm)):
-            self._add(table, plus, control_plus, value)
-            self._add(table, plus, control_minus, -value)
-            self._add(table, minus, control_plus, -value)
-            self._add(table, minus, control_minus, value)
+    def transconductance(self, plus, minus, control_plus, control_minus, gm):
+        """A current gm (v(control_plus) - v(control_minus)) drawn from net plus and delivered into net
+        minus, as a drain current flows from drain to source."""
+        self._add(self.conductance, plus, control_plus, gm)
+        self._add(self.conductance, plus, control_minus, -gm)
+        self._add(self.conductance, minus, control_plus, -gm)
+        self._add(self.conductance, minus, control_minus, gm)
 
     def transistor(self, name, group, drain, gate, source, bulk, gm, gds, gmb, capacitance, noise=None):
         """A finger group: gm, gds and gmb, every entry of its capacitance matrix, its junctions and
@@ -129,8 +128,7 @@ class Circuit:
         free, position, g, c, g_drive, c_drive = self._matrices()
         if not driven:
             g_drive, c_drive = 0 * g_drive, 0 * c_drive
-        omega = 2j * np.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-        matrices = g[None, :, :] + omega[:, None, None] * c[None, :, :]
+        omega, matrices = _pencil(g, c, frequencies)
         right = -(g_drive[None, :] + omega[:, None] * c_drive[None, :])
         if inject is not None:
             right[:, position[inject]] += 1.0
@@ -150,8 +148,8 @@ class Circuit:
         """Voltage at the output for a unit current into each free net, at each frequency: one
         solve of the transposed equations."""
         free, position, g, c, _, _ = self._matrices()
-        omega = 2j * np.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-        matrices = np.transpose(g[None, :, :] + omega[:, None, None] * c[None, :, :], (0, 2, 1))
+        omega, matrices = _pencil(g, c, frequencies)
+        matrices = np.transpose(matrices, (0, 2, 1))
         unit = np.zeros((omega.size, len(free), 1), dtype=complex)
         unit[:, position[output], 0] = 1.0
         try:
@@ -186,6 +184,12 @@ class Circuit:
         a[:size, size], b[:size, size] = g_drive, c_drive
         a[size, position[output]] = 1.0
         return _finite(scipy.linalg.eig(a, -b, right=False))
+
+
+def _pencil(g, c, frequencies):
+    """j omega at each frequency, and G + j omega C stacked over them."""
+    omega = 2j * np.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+    return omega, g[None, :, :] + omega[:, None, None] * c[None, :, :]
 
 
 def _finite(values, limit=1e15):
