@@ -23,17 +23,21 @@ VIEWS := build/views/az1
 TABLES := build/tables
 TARGET := targets/az1.yaml
 PAIR := az1_input_pair
+CELLS := $(PAIR) az1_tail az1_sinks az1_cascodes az1_mirror az1_bias
+JOBS ?= $(shell nproc)
+# cells whose rows carry dummies, and the pair with its guard ring
+CHECKED := $(PAIR) az1_tail az1_sinks az1_cascodes az1_mirror
 
-.PHONY: az1 test tables size views netlists pair pair-gds pair-lef pair-netlist check signoff pytest noise-model
+.PHONY: az1 test tables size views netlists cells layout-check pictures check signoff pytest noise-model
 
 BENCHES := op ac noise offset
 
-# main job: tables for the target, sizes and views, then the netlists and the pair's layout and abstract
+# main job: tables for the target, sizes and views, then the netlists and every cell's layout and abstract
 az1: tables
 	$(ARNSIZE) size $(TARGET) --out $(DESIGN) --report $(BUILD)/az1.prediction.txt
 	$(ARNSIZE) views $(DESIGN)/az1.sizes.yaml
-	$(MAKE) netlists pair
-	cp $(BUILD)/$(PAIR).lef $(DESIGN)/$(PAIR).lef
+	$(MAKE) netlists cells
+	for cell in $(CELLS); do cp $(BUILD)/$$cell.lef $(DESIGN)/$$cell.lef; done
 
 # gm/ID tables at every corner of the limits, at the target's finger widths
 tables:
@@ -74,34 +78,48 @@ netlists:
 		echo "xschem: wrote $(BUILD)/tb_az1_$$bench.spice"; \
 	done
 
-pair: pair-gds pair-lef pair-netlist
+# Each cell is one Magic process for its GDS and one for its abstract, with its netlist from xschem;
+# the cells run side by side over the cores.
+cells:
+	$(MAKE) --no-print-directory -j$(JOBS) $(CELLS:%=cell-%)
 
-pair-gds:
+cell-%: lef-% netlist-%
+	@echo "cell: built $*"
+
+gds-%:
 	mkdir -p $(BUILD)
-	LAYOUT_SCRIPT=$(DESIGN)/$(PAIR).tcl CELL=$(PAIR) GDS=$(BUILD)/$(PAIR).gds \
-		$(MAGIC) arnsize/tcl/magic_gds.tcl > $(BUILD)/$(PAIR).gds.log 2>&1 \
-		|| { tail -20 $(BUILD)/$(PAIR).gds.log; exit 1; }
-	grep '^magic' $(BUILD)/$(PAIR).gds.log
-	test -s $(BUILD)/$(PAIR).gds
+	LAYOUT_SCRIPT=$(DESIGN)/$*.tcl CELL=$* GDS=$(BUILD)/$*.gds \
+		$(MAGIC) arnsize/tcl/magic_gds.tcl > $(BUILD)/$*.gds.log 2>&1 \
+		|| { tail -20 $(BUILD)/$*.gds.log; exit 1; }
+	grep '^magic' $(BUILD)/$*.gds.log
+	test -s $(BUILD)/$*.gds
 
 # Magic writes the abstract without a title, so one is put first to name its generator.
-pair-lef: pair-gds
-	GDS=$(BUILD)/$(PAIR).gds CELL=$(PAIR) LEF=$(BUILD)/$(PAIR).raw.lef \
-		$(MAGIC) arnsize/tcl/magic_lef.tcl > $(BUILD)/$(PAIR).lef.log 2>&1 \
-		|| { tail -20 $(BUILD)/$(PAIR).lef.log; exit 1; }
-	test -s $(BUILD)/$(PAIR).raw.lef
-	{ echo "# $(PAIR): LEF abstract written by Magic 8.3 (lef write) from the GDS of $(DESIGN)/$(PAIR).tcl, do not edit"; \
-	  cat $(BUILD)/$(PAIR).raw.lef; } > $(BUILD)/$(PAIR).lef
-	echo "lef: wrote $(BUILD)/$(PAIR).lef"
+lef-%: gds-%
+	GDS=$(BUILD)/$*.gds CELL=$* LEF=$(BUILD)/$*.lef.raw \
+		$(MAGIC) arnsize/tcl/magic_lef.tcl > $(BUILD)/$*.lef.log 2>&1 \
+		|| { tail -20 $(BUILD)/$*.lef.log; exit 1; }
+	test -s $(BUILD)/$*.lef.raw
+	{ echo "# $*: LEF abstract written by Magic 8.3 (lef write) from the GDS of $(DESIGN)/$*.tcl, do not edit"; \
+	  cat $(BUILD)/$*.lef.raw; } > $(BUILD)/$*.lef
+	echo "lef: wrote $(BUILD)/$*.lef"
 
-pair-netlist:
+netlist-%:
 	mkdir -p $(BUILD) $(HOME)/.xschem
-	$(XSCHEM) -o $(BUILD) -N $(PAIR).raw.spice $(DESIGN)/$(PAIR).sch > $(BUILD)/$(PAIR).spice.log 2>&1 \
-		|| { cat $(BUILD)/$(PAIR).spice.log; exit 1; }
-	$(UNWRAP) $(BUILD)/$(PAIR).raw.spice > $(BUILD)/$(PAIR).spice
-	grep -q '^.subckt $(PAIR) ' $(BUILD)/$(PAIR).spice
-	grep -q '^.ends$$' $(BUILD)/$(PAIR).spice
-	echo "xschem: wrote $(BUILD)/$(PAIR).spice"
+	$(XSCHEM) -o $(BUILD) -N $*.raw.spice $(DESIGN)/$*.sch > $(BUILD)/$*.spice.log 2>&1 \
+		|| { cat $(BUILD)/$*.spice.log; exit 1; }
+	$(UNWRAP) $(BUILD)/$*.raw.spice > $(BUILD)/$*.spice
+	grep -q '^.subckt $* ' $(BUILD)/$*.spice
+	grep -q '^.ends$$' $(BUILD)/$*.spice
+	echo "xschem: wrote $(BUILD)/$*.spice"
+
+# the project's own layout rule check on every cell that it covers
+layout-check:
+	for cell in $(CHECKED); do $(ARNSIZE) layout-check $(BUILD)/$$cell.gds --cell $$cell || exit 1; done
+
+# pictures of the cells for the user guide, from the GDS that make az1 built
+pictures:
+	for cell in $(CELLS); do $(ARNSIZE) picture $(BUILD)/$$cell.gds --cell $$cell --out doc/layout/$$cell.png || exit 1; done
 
 # The predictions against the schematic's own runs, and the rows that signoff sim misses on it;
 # signoff sim exits 1 when a row is missed, so its log, not its code, tells a crash.
@@ -129,7 +147,7 @@ pytest:
 # every stage, timed
 test:
 	@TIMEFORMAT='stage %%s: %R s wall, %U s user, %S s system'; \
-	for stage in tables size views netlists pair noise-model pytest check signoff; do \
+	for stage in tables size views netlists cells layout-check noise-model pytest check signoff; do \
 		echo "== stage $$stage"; \
 		TIMEFORMAT="stage $$stage: %R s wall, %U s user, %S s system"; \
 		time $(MAKE) --no-print-directory $$stage || exit 1; \

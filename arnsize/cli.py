@@ -92,6 +92,12 @@ def cmd_check(args):
     return 0 if result.passed else 1
 
 
+def cmd_picture(args):
+    from arnsize.views import picture
+
+    return picture.main(args)
+
+
 def cmd_layout_check(args):
     from arnsize import layout_check
 
@@ -299,7 +305,13 @@ def build_parser():
     task.add_argument("--check", action="store_true", help="hold the model to its limit ratios")
     noise.set_defaults(run=cmd_noise_model)
 
-    layout = commands.add_parser("layout-check", help="check the input pair's guard ring and dummies in a GDS")
+    drawing = commands.add_parser("picture", help="render a cell of a GDS to a small PNG with the kit's colours")
+    drawing.add_argument("gds", help="GDS file")
+    drawing.add_argument("--cell", required=True, help="cell to draw")
+    drawing.add_argument("--out", required=True, help="PNG file to write")
+    drawing.set_defaults(run=cmd_picture)
+
+    layout = commands.add_parser("layout-check", help="check a cell's end dummies and the pair's guard ring in a GDS")
     layout.add_argument("gds", help="GDS file of the cell")
     layout.add_argument("--cell", default="az1_input_pair", help="cell to check")
     layout.set_defaults(run=cmd_layout_check)

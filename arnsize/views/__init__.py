@@ -12,6 +12,7 @@ def write_views(sizes, out):
     written = [script, drawing]
     if sizes.complete:
         written += write_ota_views(sizes, out)
+        written += write_cell_views(sizes, out)
     return written
 
 
@@ -28,4 +29,17 @@ def write_ota_views(sizes, out):
         path = out / f"tb_az1_{bench}.sch"
         path.write_text(az1_schematic.testbench(bench, benches.code(bench), name))
         written.append(path)
+    return written
+
+
+def write_cell_views(sizes, out):
+    from arnsize.views import cells
+
+    name = sizes.path.as_posix()
+    written = []
+    for cell in cells.CELL_NAMES:
+        for suffix, text in ((".tcl", cells.script(sizes, cell, name)), (".sch", cells.schematic(sizes, cell, name))):
+            path = out / f"{cell}{suffix}"
+            path.write_text(text)
+            written.append(path)
     return written
