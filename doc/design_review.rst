@@ -603,13 +603,18 @@ and ran single-device ngspice decks at three corners and one Magic extraction.
      - The guard ring is n-tap inside the pair's n-well, closed around every
        gate.
      - The missing-ring fault with the block ring present must fail.
-     - open: the device cells are not drawn.
+     - closed for the pair's own cell: in tests/test_layout_check.py the pair
+       without its n-tap ring fails while its p-tap ring still closes around
+       every gate, and passes without the p-tap ring; the missing_guard_ring
+       fault is caught in ``signoff run signoff/az1.toml`` of 2026-12-23. Open
+       for the whole block, whose top cell is not drawn.
    * - 30
      - A group cell without taps fails LVS on its own.
      - minor
      - Each cell draws its own p-tap and n-tap tied to its labelled rail.
      - DRC and LVS of every cell in sign-off.
-     - open: the device cells are not drawn.
+     - closed by ``signoff run signoff/az1.toml`` of 2026-12-23: drc, lvs,
+       pex and lef pass on each of the six device cells on its own.
    * - 31
      - A table swept at nf = 1 gives a finger twice the drain area of a
        finger with shared diffusion.
@@ -617,7 +622,9 @@ and ran single-device ngspice decks at three corners and one Magic extraction.
      - The schematic draws every finger as its own nf = 1 instance, as the
        table does, and extraction takes its junctions from the layout.
      - Figures before and after extraction at the three corners.
-     - open: AZ1 has no layout.
+     - open: every device cell draws each finger as its own nf = 1 device,
+       as the schematic does, but AZ1's top cell is not drawn, so nothing is
+       extracted and simulated yet.
    * - 32
      - The search was missing from the CI budget, and a random stream or an
        unstated tie-break could change the written sizes.

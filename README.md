@@ -2,14 +2,14 @@
 
 arnsize is a gm/ID sizing tool for the SKY130 process. You give it a target file, and it sizes the circuit from its own gm/ID tables and writes the views that sign-off needs: sizes, xschem schematics, symbols and testbenches, layout scripts for Magic and, in later releases, a Verilog-A model. It is proved on AZ1, the PMOS-input folded-cascode OTA of an auto-zero stabilized voltage buffer ("An Auto-Zero Stabilized Voltage Buffer with a Quiet Chopping Scheme and Constant Input Current", ISSCC 2019, paper 18.3).
 
-Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices at every corner of the specification, sizes the whole of AZ1 from targets/az1.yaml, writes its schematic, symbol and four sign-off testbenches, and draws the input pair of AZ1 from design/az1/az1.sizes.yaml. The pair is a common-centroid array of pfet_01v8_lvt fingers (ABBA in each row, rows mirrored) with a dummy at each end of every row, in one n-well tied to the common source, inside a closed n-tap guard ring and a p-tap ring tied to vss.
+Today the tool builds its gm/ID tables from ngspice sweeps of the kit's devices at every corner of the specification, sizes the whole of AZ1 from targets/az1.yaml, writes its schematic, symbol and four sign-off testbenches, and draws every device cell of AZ1 from design/az1/az1.sizes.yaml: the input pair, the tail, the folding sinks with their degeneration, the cascodes, the mirror load and the bias legs. Each cell is clean in the kit's full DRC deck and in LVS on its own in sign-off. AZ1's top cell, which places and routes them, is not drawn yet.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make az1` | runs the main job on the committed target: builds the gm/ID tables of targets/az1.yaml under build/tables/, sizes AZ1 into design/az1/az1.sizes.yaml, writes the views into design/az1/, then builds the netlists of the cell and its benches and the pair's GDS, LVS netlist and LEF under build/az1/ |
-| `make test` | rebuilds the tables, the sizes and every view under build/, prints the noise model's table (`make noise-model`), runs the tests and the prediction check (`make check`), then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
+| `make az1` | runs the main job on the committed target: builds the gm/ID tables of targets/az1.yaml under build/tables/, sizes AZ1 into design/az1/az1.sizes.yaml, writes the views into design/az1/, then builds the netlists of the cell and its benches and every device cell's GDS, LVS netlist and LEF under build/az1/, one Magic process a cell over the cores, and copies the LEFs into design/az1/ |
+| `make test` | rebuilds the tables, the sizes and every view under build/, builds every cell (`make cells`) and runs the layout rule check on it (`make layout-check`), prints the noise model's table (`make noise-model`), runs the tests and the prediction check (`make check`), then runs `signoff run signoff/az1.toml`, and prints each stage's time and the open items |
 
 `.ci/run` installs the packages that these commands use and calls `make test`.
 
@@ -56,31 +56,26 @@ Two runs are kept outside CI, each a script that exits non-zero on a run it cann
 | Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
 | Schematic simulation | every binding row and the gate before layout met at three corners; misses at four crossings listed in signoff/pending |
 | Prediction check | gm, output resistance, UGB and white noise within 15 percent of ngspice, phase margin within 5 degrees, folding node within 15 mV, offset sum within 15 percent, miss lists equal |
-| Layout, DRC, LVS, extraction | not started for the whole OTA; the input pair alone is drawn |
+| Device cells | six cells drawn from the sizes, each passing drc, lvs, pex and lef in sign-off on its own |
+| Top cell, extraction of the whole OTA | not started; no row is judged after extraction |
 
 ## Noise model of the buffer
 
 `arnsize noise-model --mode az|chop|chop-phi3 --duty D --en NV [--en-buf NV] [--loop-speed K] --seed S` steps the two auto-zero loops of the stabilized buffer once a period, with AZ1's white noise density `--en` and BUF's `--en-buf`, and prints the low-frequency density at the buffer's output (`density_nv`) and its ratio to `--en`. `--table` prints plain auto-zeroing, the chopped loop and the chopped loop with phase 3 beside the paper's measured 31, 25 and 20 nV/rtHz and writes build/noise_model/duty.png. `--check` holds the model to the ratios of its hand calculation (sqrt(5) and sqrt(3) within 5 percent at loop speeds 0.1, 0.3 and 1, chopping without phase 3 at 1.892 at a loop speed of 0.7) and to the duty-cycle trend. In its run with seed 1 and 2000000 periods (`arnsize noise-model --check`) the model meets every ratio and misses the trend, with 1.29 en at 75 percent duty against at least 1.343 en, which signoff/pending lists. The user guide's page Noise model of the stabilized buffer gives the table and the bounds.
 
-## The input pair
+## Device cells
 
-| Port | Direction | Function |
-| --- | --- | --- |
-| inp | input | gate of device A |
-| inn | input | gate of device B |
-| dp | output | drain of device A |
-| dn | output | drain of device B |
-| tail | inout | common source, n-well and guard ring |
-| vss | inout | p-tap ring, substrate |
+AZ1 is drawn from one cell for each device group, so that each is clean in DRC and LVS before the top is assembled. `arnsize views design/az1/az1.sizes.yaml --out DIR` writes each cell's Magic 8.3 layout script (CELL.tcl) and xschem schematic (CELL.sch), each with a first line that names its generator. Every finger is its own nf = 1 device of the kit's generator, as in the schematic. Each cell draws its own taps, a p-tap ring with a strip below each further row of nfets tied to vss and an n-tap ring in each n-well tied to the well's net, and every dummy has its gate, source and drain on that rail. Sign-off holds the committed scripts, schematics and LEFs to the ones that `make test` rebuilds, so you change a cell only by changing the sizes and running `make az1`. The cells follow the sizes without a change of code.
 
-The sizes file records the number of fingers and the finger width of each device. `arnsize views design/az1/az1.sizes.yaml --out DIR` writes the layout script (az1_input_pair.tcl) and the schematic (az1_input_pair.sch), each with a first line that names its generator. Sign-off holds the committed views to the ones that `make test` rebuilds, so you change a view only by changing the sizes and running `make az1`.
+| Cell | Devices | Arrangement | Ports | Size, um |
+| --- | --- | --- | --- | --- |
+| az1_input_pair | 2 x 16 fingers of pfet_01v8_lvt, 10/6 um | common centroid, ABBA in each of 2 rows, rows mirrored, a dummy at each end of every row, one n-well tied to tail inside a closed n-tap guard ring | inp, inn, dp, dn, tail, vss | 136.22 by 34.7 |
+| az1_tail | 17 fingers of pfet_01v8, 4/2 um | one row with a dummy at each end | tail, pbias, vdd | 59.68 by 10.72 |
+| az1_sinks | 2 x 10 sink fingers of nfet_01v8, 4/6 um, each with its degeneration finger of 1/12 um | the two sides interdigitated in 4 rows with a common centroid, each degeneration finger beside its sink, a dummy at each end of every row | fp, ibias, fn, vss | 125.54 by 46.645 |
+| az1_cascodes | 2 x 2 NMOS fingers of nfet_01v8 and 2 x 3 PMOS fingers of pfet_01v8, 4/4 um | a row each, interdigitated, a dummy at each end | d1, ncas, fp, out, fn, pcas, xa, xb, vdd, vss | 46.62 by 26.245 |
+| az1_mirror | 2 x 3 fingers of pfet_01v8, 4/2 um | one row, interdigitated, a dummy at each end | xa, d1, xb, vdd | 27.34 by 11.42 |
+| az1_bias | the reference leg and the pbias, pcas and ncas legs, 12 devices | one row a leg, the pfets in one n-well at the left | ibias, pbias, pcas, ncas, vdd, vss | 49.28 by 50.525 |
 
-`arnsize layout-check GDS` reads a GDS with klayout.db and fails when the n-tap guard ring around the pair is missing or not closed, or when a row lacks its dummy at either end.
+The sizes are those of the committed LEFs. The six cells cover 15248 um2 together, before the top's routing, against the stretch row of 20000 um2 for the whole block. The user guide's page Layout of the device cells shows each cell with its device count and the rule that placed its dummies.
 
-## Layout
-
-| Item | Value |
-| --- | --- |
-| Devices | 2 of pfet_01v8_lvt, 16 fingers of 10/6 um each (960 um2) |
-| Rows | 2 of 18 fingers, the 2 end fingers of each row dummies |
-| Cell size | 136.22 by 34.7 um (from the LEF that `make az1` wrote) |
+`arnsize layout-check GDS --cell CELL` reads a GDS with klayout.db. It fails when the pair's n-tap guard ring is missing or not closed around the pair, or when a row of the pair, the tail, the sinks, the cascodes or the mirror lacks its dummy at either end. `make layout-check` runs it on each of those cells. `arnsize picture GDS --cell CELL --out PNG` draws a cell with the kit's layer colours, and `make pictures` renews the user guide's pictures from the GDS files that `make az1` built.
