@@ -122,7 +122,10 @@ half of the rows repeats the lower half turned by 180 degrees, units included.
 With an even number of units a side, the two sides then share their centroid
 in both directions. The row count is the smallest even divisor of the unit
 count that keeps a row, with its two dummies, within the input pair's width
-(4 rows of 5 units for the committed sizes).
+(4 rows of 5 units for the committed sizes). Where no even row count does,
+the tool takes the most rows and draws the sinks wider than the pair without
+a warning. tests/test_cells.py keeps that case as a strict expected failure,
+a listed miss, for a pair of 2 fingers of 0.5 um.
 
 .. image:: layout/az1_sinks.png
 

@@ -220,13 +220,16 @@ def test_command_line_exit_status(built, cell, status, verdict):
 
 
 # guard ring
-def test_ring_removed_fails(capsys, script, tmp_path):
-    def drop_ring(lines):
-        kept = [line for line in lines if not (line.startswith("tap_ring ") and RING_LINE in line)]
-        assert len(kept) == len(lines) - 1, "expected exactly one n-tap ring line"
+def drop_tap_ring(marker):
+    def edit(lines):
+        kept = [line for line in lines if not (line.startswith("tap_ring ") and marker in line)]
+        assert len(kept) == len(lines) - 1, f"expected exactly one ring line with {marker}"
         return kept
+    return edit
 
-    gds = build_gds(edit_script(script, tmp_path, "no_ring", drop_ring), tmp_path / "no_ring.gds")
+
+def test_ring_removed_fails(capsys, script, tmp_path):
+    gds = build_gds(edit_script(script, tmp_path, "no_ring", drop_tap_ring(RING_LINE)), tmp_path / "no_ring.gds")
     # the p-tap ring that stays still closes around the pair, and must not stand in for the n-tap ring
     assert tap_rings_around_gates(gds) == {"p"}
     status, lines = run_check(capsys, gds)
@@ -236,12 +239,8 @@ def test_ring_removed_fails(capsys, script, tmp_path):
 
 
 def test_ptap_ring_removed_passes(capsys, script, tmp_path):
-    def drop_ptap_ring(lines):
-        kept = [line for line in lines if not (line.startswith("tap_ring ") and PTAP_RING_LINE in line)]
-        assert len(kept) == len(lines) - 1, "expected exactly one p-tap ring line"
-        return kept
-
-    gds = build_gds(edit_script(script, tmp_path, "no_ptap_ring", drop_ptap_ring), tmp_path / "no_ptap_ring.gds")
+    edit = drop_tap_ring(PTAP_RING_LINE)
+    gds = build_gds(edit_script(script, tmp_path, "no_ptap_ring", edit), tmp_path / "no_ptap_ring.gds")
     assert tap_rings_around_gates(gds) == {"n"}
     status, lines = run_check(capsys, gds)
     assert status == 0
