@@ -161,13 +161,18 @@ Layout rule check
 
 The project's own check, ``arnsize layout-check GDS --cell CELL``, reads the
 GDS with klayout.db and covers what sign-off does not. For the input pair it
-fails when the guard ring is missing or not closed: the ring must be n-tap
-(tap with nsdm) inside the pair's n-well and closed around every gate of the
-pair, so the block's p-tap ring cannot stand in for it (the design review's
-finding 29). For the pair, the tail, the sinks, the cascodes and the mirror it
-fails when a row lacks its dummy at either end. ``make layout-check`` runs it
-on each of those cells, and ``make test`` runs that stage after the cells are
-built.
+fails when the guard ring is missing, not closed or shared: the ring must be
+n-tap (tap with nsdm) inside the pair's n-well, closed around every gate of
+the pair and around no gate outside that well, so the block's p-tap ring
+cannot stand in for it (the design review's finding 29). For the pair, the
+tail, the sinks, the cascodes and the mirror it groups the gates into rows
+and fails when a row lacks its dummy at either end. A finger counts as a
+dummy when its gate, both diffusions and a tap of its own body (a p-tap for
+an nfet, an n-tap of its own n-well for a pfet) are on one net. The check
+reads no labels, so it cannot tell which rail that net is, and it looks only
+at the row ends. The bias cell has no dummies and no rules, and the check
+stops on it with exit code 2. ``make layout-check`` runs it on each of the
+five cells, and ``make test`` runs that stage after the cells are built.
 
 Pictures
 --------

@@ -78,4 +78,4 @@ AZ1 is drawn from one cell for each device group, so that each is clean in DRC a
 
 The sizes are those of the committed LEFs. The six cells cover 15248 um2 together, before the top's routing, against the stretch row of 20000 um2 for the whole block. The user guide's page Layout of the device cells shows each cell with its device count and the rule that placed its dummies.
 
-`arnsize layout-check GDS --cell CELL` reads a GDS with klayout.db. It fails when the pair's n-tap guard ring is missing or not closed around the pair, or when a row of the pair, the tail, the sinks, the cascodes or the mirror lacks its dummy at either end. `make layout-check` runs it on each of those cells. `arnsize picture GDS --cell CELL --out PNG` draws a cell with the kit's layer colours, and `make pictures` renews the user guide's pictures from the GDS files that `make az1` built.
+`arnsize layout-check GDS --cell CELL` reads a GDS with klayout.db. It fails when the pair's guard ring, n-tap inside the pair's n-well, is missing, is not closed around every gate of the pair or holds the gate of another device, and when a row of the pair, the tail, the sinks, the cascodes or the mirror lacks its dummy at either end. A dummy there is a finger whose gate, source and drain sit on one net with a tap of its own body. A cell without rules (az1_bias) stops the check with exit code 2. `make layout-check` runs it on each of those cells. `arnsize picture GDS --cell CELL --out PNG` draws a cell with the kit's layer colours, and `make pictures` renews the user guide's pictures from the GDS files that `make az1` built.
