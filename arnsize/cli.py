@@ -10,6 +10,7 @@ from arnsize import sizes as sizes_module
 from arnsize import target as target_module
 from arnsize.files import read_mapping
 from arnsize.az1.check import CheckError
+from arnsize.views.benches import BenchError
 from arnsize.noise.model import NoiseModelError
 from arnsize.tables import TableError
 
@@ -18,11 +19,20 @@ def cmd_views(args):
     from arnsize.views import write_views
 
     sizes = sizes_module.load(args.sizes)
+    target = _target_of(sizes, args.target) if sizes.complete else None
     out = Path(args.out) if args.out else sizes.path.parent
     out.mkdir(parents=True, exist_ok=True)
-    for path in write_views(sizes, out):
+    for path in write_views(sizes, out, target):
         print(f"arnsize views: wrote {path}")
     return 0
+
+
+def _target_of(sizes, given):
+    """The target named on the command line, or else the one the sizes file names."""
+    path = given or sizes.target
+    if not path:
+        raise sizes_module.SizesError(f"{sizes.path}: names no target; give one with --target")
+    return target_module.load(path)
 
 
 def cmd_size(args):
@@ -76,10 +86,7 @@ def cmd_check(args):
     sizes = sizes_module.load(args.sizes)
     if not sizes.complete:
         raise sizes_module.SizesError(f"{sizes.path}: not every role of {sizes.circuit} is sized")
-    target_path = args.target or sizes.target
-    if not target_path:
-        raise sizes_module.SizesError(f"{sizes.path}: names no target; give one with --target")
-    target = target_module.load(target_path)
+    target = _target_of(sizes, args.target)
     print(f"arnsize check: {sizes.path} against ngspice, tables {args.tables}, netlist {args.netlist}", flush=True)
     result, _, _ = check.check(sizes, target, args.tables, args.netlist, args.folder, args.jobs, args.signoff_sim,
                                progress=lambda line: print(line, flush=True))
@@ -236,6 +243,8 @@ def build_parser():
     views = commands.add_parser("views", help="write the views of a sized circuit")
     views.add_argument("sizes", help="sizes file, such as design/az1/az1.sizes.yaml")
     views.add_argument("--out", help="folder for the views (default: beside the sizes file)")
+    views.add_argument("--target", help="target file of the testbenches' load and output level "
+                                        "(default: the one the sizes file names)")
     views.set_defaults(run=cmd_views)
 
     tables = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables")
@@ -323,6 +332,6 @@ def main(argv=None):
     try:
         return args.run(args)
     except (sizes_module.SizesError, target_module.TargetError, kit.KitError, TableError, CheckError,
-            NoiseModelError) as error:
+            NoiseModelError, BenchError) as error:
         print(f"arnsize: {error}", file=sys.stderr)
         return 2

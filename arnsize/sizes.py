@@ -71,8 +71,9 @@ class Sizes:
 
     @property
     def complete(self):
-        """True when every role of the OTA is sized, not the input pair alone."""
-        return bool(self.devices) and set(ROLES) <= set(self.devices) and self.reference_ua is not None
+        """True when every role of the OTA is sized, not the input pair alone. The reference current is
+        read where a bench or a prediction needs it, so that its absence is named there."""
+        return bool(self.devices) and set(ROLES) <= set(self.devices)
 
 
 def _on_grid(value):

@@ -35,10 +35,12 @@ The circuit
      - inverting input
    * - out
      - output
-     - single-ended output, held at 0.9 V by the benches
+     - single-ended output, held by the benches at the target's output level
+       (0.9 V for targets/az1.yaml)
    * - ibias
      - input
-     - reference current of 0.4 uA, sunk by the block from a source at vdd
+     - reference current of the sizes file (0.4 uA for targets/az1.yaml), sunk
+       by the block from a source at vdd
 
 Every bias comes from the reference. The reference flows through one sink
 finger over one degeneration finger, connected as a diode, and its gate
@@ -110,6 +112,47 @@ target.
 A target that is garbled, names a missing limits file or a kit that is not on
 this machine, misses a choice, or asks for currents that are not whole numbers
 of the reference stops the tool with a message and exit code 2.
+
+Bench conditions
+----------------
+
+Every deck that simulates a sizing, the four sign-off testbenches, the gate's
+decks and the prediction check's decks, is built from one circuit of sources,
+load and servo, and takes three of its values from the files of the sizing,
+never from the tool:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Deck line
+     - Taken from
+   * - reference current
+     - ``iref vdd ibias``
+     - ``reference_ua`` of the sizes file, which ``arnsize size`` copies from
+       the target; a crossing's ``reference`` factor multiplies it
+   * - load
+     - ``cload out 0``
+     - ``load_pf`` of the target
+   * - output level
+     - the servo's set point, the output's nodeset and the residual check
+     - ``output_v`` of the target
+
+The target is the one the sizes file names in its ``target`` key, or the one
+given with ``--target`` to ``arnsize views`` and ``arnsize check``. The
+prediction reads the same three values, so a prediction and its simulation
+describe one circuit. A missing value, or one that is not above 0, stops the
+tool with exit code 2 and a message that names the file and the key. For
+targets/az1.yaml the values are 0.4 uA, 2 pF and 0.9 V, and the generated
+testbenches are byte for byte those that the constants of earlier releases
+wrote. The test case tests/cases/conditions/ (half the reference, 5 pF and
+0.8 V) holds the decks and testbenches to the case's values in each place
+where AZ1's stand, and two ngspice runs of the committed sizes at tt, vcm
+0.3 V hold the simulation to a hand calculation: in the pytest run of
+2026-12-23 half the reference gave 4.778 uA of supply against 9.561 uA
+(ratio 0.4998, every branch being a mirror of the reference), and 4 pF gave a
+UGB of 1.963 MHz against 3.674 MHz into 2 pF (ratio 0.534, within the
+test's 10 percent of half, the hand calculation of gm over the load).
 
 How the prediction works
 ------------------------
@@ -263,7 +306,9 @@ Gate attempts
 The sizing committed before this gate existed missed its noise figure, with
 45.69 nV/rtHz at ss_hot, vcm 1.0 V. The supply budget of 9.8 uA at tt was full
 (9.6 uA), and the next step of the sinks, one 0.4 uA unit each, costs
-0.8 uA. The reference stays at 0.4 uA, since the benches drive exactly that.
+0.8 uA. The reference stayed at 0.4 uA, since the benches of that release
+drove exactly that; they now drive the sizes file's reference (section Bench
+conditions).
 The degeneration, which carries about half of the noise power, is already at
 12 um, the longest length in the tables. That leaves the split of the tail
 current between the input pair and the cascode branches. Moving 0.2 uA from

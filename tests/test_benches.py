@@ -14,6 +14,8 @@ from pathlib import Path
 import pytest
 
 from arnsize import kit
+from arnsize import sizes as sizes_module
+from arnsize import target as target_module
 from arnsize.views import benches
 from arnsize.views.benches import BenchError
 
@@ -34,6 +36,9 @@ SETTLED_V = 1e-3
 READ_TOLERANCE_MV = 0.1
 REFERENCE_UA = 0.4
 LOAD_F = 2e-12
+# the committed AZ1's bench conditions, read from its sizes file and target
+AZ1 = benches.conditions_of(sizes_module.load(ROOT / "design" / "az1" / "az1.sizes.yaml"),
+                            target_module.load(ROOT / "targets" / "az1.yaml"))
 
 # A servo time constant of 1e4 s puts the servo loop's crossover below the OTA's dominant pole,
 # and a start 20 mV off leaves the servo saturated for about 250 s before the output comes back.
@@ -142,12 +147,12 @@ def patched(text, old, new):
 
 
 def circuit(bench):
-    text = benches.code(bench)
+    text = benches.code(bench, AZ1)
     return text[: text.index(".control\n")]
 
 
 def control(bench):
-    text = benches.code(bench)
+    text = benches.code(bench, AZ1)
     return text[text.index(".control\n") + len(".control\n"): text.index(".endc\n")]
 
 
@@ -209,7 +214,7 @@ def input_devices(text, top="az1", gate="inp"):
 
 @pytest.mark.parametrize("bench", benches.BENCHES)
 def test_bench_holds_defaults_servo_and_load(bench):
-    lines = benches.code(bench).splitlines()
+    lines = benches.code(bench, AZ1).splitlines()
     print(f"{bench}: {len(lines)} lines")
     assert ".param vcm=0.65" in lines
     assert ".nodeset v(inn)={vcm} v(out)=0.9" in lines
@@ -223,20 +228,20 @@ def test_bench_holds_defaults_servo_and_load(bench):
     for line in lines:
         assert not line.lower().startswith((".lib", ".include", ".inc ", ".temp", ".option", ".end ", "xdut"))
     assert lines[-1] == ".endc" and ".end" not in lines
-    assert '"' not in benches.code(bench)
+    assert '"' not in benches.code(bench, AZ1)
 
 
 def test_benches_share_one_circuit_and_residual_check():
     for bench in benches.BENCHES:
-        assert circuit(bench) == benches.CIRCUIT
-        assert control(bench).startswith(benches.OPERATING_POINT.removeprefix(".control\n"))
-    check = benches.OPERATING_POINT
+        assert circuit(bench) == benches.circuit(AZ1)
+        assert control(bench).startswith(benches.operating_point(AZ1).removeprefix(".control\n"))
+    check = benches.operating_point(AZ1)
     assert "if residual_inn_mv > 20 | residual_out_mv > 1\n" in check
     assert "  quit 1\n" in check and "  echo Error: " in check
 
 
 def test_servo_gain_and_low_pass():
-    text = benches.code("ac")
+    text = benches.code("ac", AZ1)
     values = {name: float(value) for name, value in re.findall(r"^\.param (servo_\w+)=(\S+)$", text, re.M)}
     start = float(re.search(r"^ac dec \d+ (\S+) \S+$", text, re.M)[1])
     corner = 1 / (2 * math.pi * values["servo_r"] * values["servo_c"])
@@ -247,14 +252,14 @@ def test_servo_gain_and_low_pass():
 
 
 def test_ac_grid():
-    points, start, stop = re.search(r"^ac dec (\d+) (\S+) (\S+)$", benches.code("ac"), re.M).groups()
+    points, start, stop = re.search(r"^ac dec (\d+) (\S+) (\S+)$", benches.code("ac", AZ1), re.M).groups()
     assert 10 <= int(points) <= 20
     assert float(start) == 0.1 and float(stop) == 1e8
-    assert f"at={start}" in benches.code("ac")
+    assert f"at={start}" in benches.code("ac", AZ1)
 
 
 def test_noise_grid_holds_100_khz():
-    text = benches.code("noise")
+    text = benches.code("noise", AZ1)
     points, start, stop = re.search(r"^noise v\(out\) vinp dec (\d+) (\S+) (\S+)$", text, re.M).groups()
     index = int(re.search(r"let white_nv = inoise_spectrum\[(\d+)\]", text)[1])
     frequency = float(start) * 10 ** (index / int(points))
@@ -268,7 +273,7 @@ def test_every_limit_figure_is_printed_by_its_bench():
     wanted = {row["figure"] for row in limits["spec"] if not row["figure"].startswith("az1.")}
     printed = set()
     for bench in benches.BENCHES:
-        text = benches.code(bench)
+        text = benches.code(bench, AZ1)
         for name in benches.FIGURES[bench]:
             assert re.search(rf"^\s*(print {name}|meas \w+ {name} )", text, re.M), f"{bench}.{name}"
             printed.add(f"{bench}.{name}")
@@ -279,25 +284,25 @@ def test_every_limit_figure_is_printed_by_its_bench():
 def test_may_fail_names_are_measures_of_their_bench():
     for bench, names in benches.MAY_FAIL.items():
         for name in names:
-            assert re.search(rf"^meas \w+ {name} ", benches.code(bench), re.M)
+            assert re.search(rf"^meas \w+ {name} ", benches.code(bench, AZ1), re.M)
 
 
 def test_deck_has_title_code_dut_and_include():
-    text = benches.deck("noise", "build/az1/az1.spice")
+    text = benches.deck("noise", AZ1, "build/az1/az1.spice")
     lines = text.splitlines()
     assert lines[0] == "* AZ1 noise testbench"
     assert lines.count(benches.DUT) == 1
     assert ".include build/az1/az1.spice" in lines and lines[-1] == ".end"
-    assert benches.code("noise") in text
-    assert not any(line.startswith(".include") for line in benches.deck("noise").splitlines())
+    assert benches.code("noise", AZ1) in text
+    assert not any(line.startswith(".include") for line in benches.deck("noise", AZ1).splitlines())
 
 
 @pytest.mark.parametrize("name", ["", "AC", "acc", "op ", "noise1", None])
 def test_garbled_bench_name_fails(name):
     with pytest.raises(BenchError, match="no bench"):
-        benches.code(name)
+        benches.code(name, AZ1)
     with pytest.raises(BenchError, match="no bench"):
-        benches.deck(name)
+        benches.deck(name, AZ1)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -368,14 +373,14 @@ def test_servo_returns_after_a_perturbation(sign_run, bench):
     start, end = sign_run[f"start_{bench}"], sign_run[f"end_{bench}"]
     print(f"{bench}: out from {start:.4f} V to {end:.6f} V after {SIGN_STOP_S} s")
     assert start == pytest.approx(SIGN_START_V[bench], abs=1e-6)
-    assert abs(end - benches.OUTPUT_V) <= SETTLED_V
+    assert abs(end - AZ1.output_v) <= SETTLED_V
 
 
 def test_reversed_servo_does_not_return(sign_run):
     start, end = sign_run["start_reversed"], sign_run["end_reversed"]
     print(f"reversed: out from {start:.4f} V to {end:.6f} V after {SIGN_STOP_S} s")
     assert start == pytest.approx(SIGN_REVERSED_START_V, abs=1e-6)
-    assert abs(end - benches.OUTPUT_V) > SIGN_REVERSED_MIN_V
+    assert abs(end - AZ1.output_v) > SIGN_REVERSED_MIN_V
 
 
 # cases at the corners: every bench at both vcm, one ngspice start for each corner and nodeset
@@ -500,7 +505,7 @@ VOID_CASES = {
 @pytest.mark.parametrize("label", VOID_CASES)
 def test_residual_past_its_limit_voids_the_run(tmp_path, label):
     bench, force, gain, past = VOID_CASES[label]
-    text = wrapped(benches.deck(bench, dut_netlist()))
+    text = wrapped(benches.deck(bench, AZ1, dut_netlist()))
     text = patched(text, ".param force=0\n", f".param force={force / 1e3:g}\n")
     text = patched(text, f".param servo_k={benches.SERVO_K}\n", f".param servo_k={gain}\n")
     run = run_ngspice(tmp_path / "void", text)
@@ -557,7 +562,7 @@ EXACT = 1e-3
 @pytest.fixture(scope="module")
 def transconductor_ac(tmp_path_factory):
     print(f"ac bench on the stand-in {TRANSCONDUCTOR.name}", flush=True)
-    text = wrapped(benches.deck("ac", TRANSCONDUCTOR)).replace(".param vcm=0.65", ".param vcm=0.3")
+    text = wrapped(benches.deck("ac", AZ1, TRANSCONDUCTOR)).replace(".param vcm=0.65", ".param vcm=0.3")
     return run_ngspice(tmp_path_factory.mktemp("transconductor"), text).check().figures()
 
 

@@ -7,15 +7,18 @@ from types import SimpleNamespace
 
 import pytest
 
-from arnsize import cli, sizes
+from arnsize import cli, sizes, target
 from arnsize.az1 import check, circuit
 from arnsize.az1.check import CheckError, Comparison, Level
 from arnsize.tables import mismatch
+from arnsize.views import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "check"
 COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
 SIGNOFF_LOGS = [FIXTURES / f"signoff_sim_{bench}.txt" for bench in ("op", "ac", "noise", "offset")]
+# the committed AZ1's bench conditions, read from its sizes file and target
+AZ1 = benches.conditions_of(sizes.load(COMMITTED), target.load(ROOT / "targets" / "az1.yaml"))
 LEVEL = Level("tt", "tt", 27, 1.8, 0.3)
 
 
@@ -141,7 +144,7 @@ def test_garbled_netlist_fails(change, message):
 
 def test_deck_holds_noise_before_ac_and_a_source_alter_for_each_side():
     text, _ = check.gate_sources(netlist_text())
-    deck = check.deck(LEVEL, text, Path("/x/az1.spice"))
+    deck = check.deck(LEVEL, text, Path("/x/az1.spice"), AZ1)
     assert deck.splitlines()[0] == "* AZ1 prediction check at tt, vcm 0.3 V"
     assert ".param vcm=0.3" in deck and ".param vcm=0.65" not in deck
     assert deck.index("\nnoise v(out) vinp") < deck.index("\nac dec ")
@@ -238,7 +241,7 @@ def test_run_without_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     text, _ = check.gate_sources(netlist_text())
     with pytest.raises(CheckError, match="ngspice is not on PATH"):
-        check.run(LEVEL, text, tmp_path / "az1.spice", tmp_path / "run")
+        check.run(LEVEL, text, tmp_path / "az1.spice", tmp_path / "run", AZ1)
 
 
 def test_gain_that_never_crosses_leaves_ugb_out():

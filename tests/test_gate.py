@@ -8,16 +8,19 @@ from types import SimpleNamespace
 
 import pytest
 
-from arnsize import cli, sizes
+from arnsize import cli, sizes, target
 from arnsize.az1 import check, circuit, gate
 from arnsize.az1.check import CheckError
 from arnsize.target import GATE_FIGURES, OutOfReach
+from arnsize.views import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
 LIMITS = ROOT / "signoff" / "az1.limits.toml"
 LOG = ROOT / "tests" / "fixtures" / "check" / "ngspice_tt_vcm0.3.txt"
 CORNERS = (("tt", "tt", 27.0, 1.8), ("ss_hot", "ss", 125.0, 1.62), ("ff_cold", "ff", -40.0, 1.98))
+# the committed AZ1's bench conditions, read from its sizes file and target
+AZ1 = benches.conditions_of(sizes.load(COMMITTED), target.load(ROOT / "targets" / "az1.yaml"))
 NOISE_RECORD = OutOfReach("white_noise", "ss_hot", 1.0, 45.69, "Sizing AZ1, section Gate attempts")
 
 
@@ -318,17 +321,17 @@ def test_levels_are_corners_and_crossings_at_both_inputs(monkeypatch):
     assert {level.reference for level, _ in found} == {0.8, 1.0, 1.2}
 
 
-@pytest.mark.parametrize("reference, line", [(1.2, "iref vdd ibias 4.8e-07"), (0.8, "iref vdd ibias 3.2e-07"),
+@pytest.mark.parametrize("reference, line", [(1.2, "iref vdd ibias 0.48u"), (0.8, "iref vdd ibias 0.32u"),
                                              (1.0, "iref vdd ibias 0.4u")])
 def test_deck_scales_the_reference(reference, line):
     level = check.Level("ss_ref", "ss", 27.0, 1.8, 0.3, reference)
-    deck = check.deck(level, netlist(), Path("az1.spice"), offset=False)
+    deck = check.deck(level, netlist(), Path("az1.spice"), AZ1, offset=False)
     assert line in deck.splitlines()
     assert "alter @v.xdut.vmpag[dc]" not in deck
 
 
 def test_deck_prints_the_operating_point_before_the_servo_check():
-    deck = check.deck(check.Level("tt", "tt", 27.0, 1.8, 0.3), netlist(), Path("az1.spice"))
+    deck = check.deck(check.Level("tt", "tt", 27.0, 1.8, 0.3), netlist(), Path("az1.spice"), AZ1)
     assert deck.index("print probe_xmsa1_gm") < deck.index("if residual_inn_mv")
     assert "probe_xmsa1_vdsat" in deck
 

@@ -8,6 +8,7 @@ import pytest
 
 from arnsize import kit, sizes, target
 from arnsize.az1 import check, circuit, gate, predict
+from arnsize.views import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -38,10 +39,11 @@ def runs(tmp_path_factory):
     text, _ = check.gate_sources(circuit.spice(loaded))
     netlist = folder / "az1_gate_sources.spice"
     netlist.write_text(text)
+    conditions = benches.conditions_of(loaded, target.load(ROOT / "targets" / "az1.yaml"))
 
     def work(level):
         where = folder / level.corner
-        code, log = check.ngspice(where, check.deck(level, text, netlist, offset=False), level.label)
+        code, log = check.ngspice(where, check.deck(level, text, netlist, conditions, offset=False), level.label)
         print(f"ngspice: {level.label}, reference x{level.reference:g}, exit {code}", flush=True)
         return level.corner, gate.outcome(level, True, code, log, text, loaded, where)
 

@@ -10,6 +10,7 @@ import pytest
 from arnsize import sizes
 from arnsize.az1 import check, circuit, gate
 from arnsize.az1.check import CheckError, Level
+from arnsize.views import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
@@ -85,7 +86,7 @@ def test_seed_proof(first, repeat, other, fails):
 
 
 def test_offset_deck_sets_seed_and_level():
-    text = offset_means.deck(7, 1.0, "az1.spice")
+    text = offset_means.deck(7, 1.0, "az1.spice", benches.Conditions(0.4, 2.0, 0.9))
     print(text)
     assert ".option seed=7" in text and " tt_mm" in text and ".param vcm=1\n" in text
     assert "vcm=0.65" not in text and text.startswith("* ")

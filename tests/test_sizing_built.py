@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from arnsize import kit, sizes
+from arnsize import target as target_module
 from arnsize.az1 import predict
 from arnsize.views import benches
 
@@ -44,7 +45,8 @@ def simulated(tmp_path_factory):
         f'.lib "{kit.library()}" tt',
         ".temp 27",
         ".param vdd=1.8",
-        benches.CIRCUIT.replace(".param vcm=0.65", ".param vcm=0.3").rstrip("\n"),
+        benches.circuit(benches.conditions_of(sizes.load(COMMITTED), target_module.load(ROOT / "targets" / "az1.yaml")))
+        .replace(".param vcm=0.65", ".param vcm=0.3").rstrip("\n"),
         benches.DUT,
         f".include {NETLIST}",
         ".control",

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from arnsize import sizes
+from arnsize import sizes, target
 from arnsize.az1 import circuit
 from arnsize.views import pair_layout, pair_schematic, write_views
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
+TARGET = ROOT / "targets" / "az1.yaml"
 
 
 def centroid(layout, role):
@@ -46,7 +47,7 @@ def test_rows_are_abba_and_mirrored():
 
 
 def test_views_name_their_generator(tmp_path):
-    written = write_views(sizes.load(COMMITTED), tmp_path)
+    written = write_views(sizes.load(COMMITTED), tmp_path, target.load(TARGET))
     for path in written:
         first = path.read_text().splitlines()[0]
         print(f"{path.name}: {first}")
@@ -57,7 +58,7 @@ def test_views_name_their_generator(tmp_path):
 
 def test_script_places_each_finger_at_the_sizes(tmp_path):
     loaded = sizes.load(COMMITTED)
-    script = write_views(loaded, tmp_path)[0].read_text()
+    script = write_views(loaded, tmp_path, target.load(TARGET))[0].read_text()
     calls = re.findall(r"magic::gencell sky130::(\S+) (\S+) w (\S+) l (\S+) nf 1 ", script)
     assert len(calls) == 2 * loaded.pair.fingers + 4
     assert {(model, float(width), float(length)) for model, _, width, length in calls} == {

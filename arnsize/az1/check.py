@@ -41,9 +41,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 INSTANCE = re.compile(r"^X(M[A-Z]+)(\d+)(S\d+)?$")
 # bias of one finger of each group, as ngspice gives it
 PROBED = ("gm", "vgs", "vds", "vbs", "vdsat")
-# the bench's reference source, scaled at the crossings that move it
-REFERENCE_A = 0.4e-6
-REFERENCE_LINE = "iref vdd ibias 0.4u"
 
 
 class CheckError(Exception):
@@ -186,16 +183,14 @@ def probes(names):
 
 # deck
 
-def deck(level, netlist_text, netlist_path, offset=True):
-    """One deck for one corner and vcm: operating point, noise, ac and, with offset, the offset sensitivities.
-    The operating point of every group is printed before the servo's residuals are judged, so that a void
-    run still shows where each device sits."""
+def deck(level, netlist_text, netlist_path, conditions, offset=True):
+    """One deck for one corner and vcm at the bench conditions, with the reference current moved by
+    the level's factor: operating point, noise, ac and, with offset, the offset sensitivities. The operating
+    point of every group is printed before the servo's residuals are judged, so that a void run still shows
+    where each device sits."""
     names = instance_names(netlist_text)
-    circuit_text = benches.CIRCUIT.replace(".param vcm=0.65", f".param vcm={level.vcm:g}")
-    if level.reference != 1.0:
-        if REFERENCE_LINE not in circuit_text:
-            raise CheckError(f"the bench circuit has no line {REFERENCE_LINE!r} to scale")
-        circuit_text = circuit_text.replace(REFERENCE_LINE, f"iref vdd ibias {REFERENCE_A * level.reference:.6g}")
+    conditions = conditions.scaled(level.reference)
+    circuit_text = benches.circuit(conditions).replace(".param vcm=0.65", f".param vcm={level.vcm:g}")
     lines = [f"* AZ1 prediction check at {level.corner}, vcm {level.vcm:g} V",
              f'.lib "{kit_module.library()}" {level.process}', f".temp {level.temp:g}", f".param vdd={level.vdd:g}",
              circuit_text.rstrip("\n"), benches.DUT, f".include {netlist_path}", ".control", "op"]
@@ -208,7 +203,7 @@ def deck(level, netlist_text, netlist_path, offset=True):
         for quantity in PROBED:
             lines.append(f"let probe_{name}_{quantity} = @m.xdut.{name}.m{model}[{quantity}]")
         lines.append("print " + " ".join(f"probe_{name}_{quantity}" for quantity in PROBED))
-    lines += [benches.RESIDUAL_CHECK.rstrip("\n"), benches.ANALYSES["op"].rstrip("\n")]
+    lines += [benches.residual_check(conditions).rstrip("\n"), benches.ANALYSES["op"].rstrip("\n")]
 
     # gm of every group
     for group in GM_POINTS:
@@ -230,7 +225,7 @@ def deck(level, netlist_text, netlist_path, offset=True):
             source = f"@v.xdut.v{group.lower()}g[dc]"
             lines += [f"alter {source} = {GATE_SOURCE_V:g}", "op",
                       f"let vos_{group.lower()}_mv = (v(inn) - v(inp))*1e3",
-                      f"let out_{group.lower()}_mv = abs(v(out) - {benches.OUTPUT_V:g})*1e3",
+                      f"let out_{group.lower()}_mv = abs(v(out) - {conditions.output_v:g})*1e3",
                       f"print vos_{group.lower()}_mv out_{group.lower()}_mv", f"alter {source} = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -314,9 +309,9 @@ def failure(code, log, label, folder):
     return None
 
 
-def run(level, netlist_text, netlist_path, folder, offset=True):
+def run(level, netlist_text, netlist_path, folder, conditions, offset=True):
     """One deck of one level; a void or failed run stops the check."""
-    code, log = ngspice(folder, deck(level, netlist_text, netlist_path, offset), level.label)
+    code, log = ngspice(folder, deck(level, netlist_text, netlist_path, conditions, offset), level.label)
     reason = failure(code, log, level.label, folder)
     if reason:
         raise CheckError(reason)
@@ -503,6 +498,7 @@ def check(sizes, target, tables_folder, netlist, folder, jobs=None, signoff_logs
     if not netlist.is_file():
         raise CheckError(f"{netlist}: no schematic netlist; run 'make netlists'")
     text, _ = gate_sources(netlist.read_text())
+    conditions = benches.conditions_of(sizes, target)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     checked = folder / "az1_gate_sources.spice"
@@ -530,7 +526,7 @@ def check(sizes, target, tables_folder, netlist, folder, jobs=None, signoff_logs
     done = iter(range(1, len(wanted) + 1))
 
     def work(level):
-        found = run(level, text, checked.resolve(), folder / level.folder)
+        found = run(level, text, checked.resolve(), folder / level.folder, conditions)
         progress(f"check: {level.label} simulated ({next(done)} of {len(wanted)})")
         return level, found
 

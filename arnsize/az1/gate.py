@@ -11,6 +11,7 @@ from arnsize import kit as kit_module
 from arnsize.az1 import check, circuit, report
 from arnsize.az1.check import CheckError
 from arnsize.target import GATE_FIGURES
+from arnsize.views import benches
 
 HEADROOM_V = 0.050
 SATURATED, TRIODE, STACK = "saturated", "triode", "stack"
@@ -174,6 +175,7 @@ def run(sizes, target, folder, jobs=None, progress=print):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = check.gate_sources(circuit.spice(sizes))
+    conditions = benches.conditions_of(sizes, target)
     netlist = folder / "az1_gate_sources.spice"
     netlist.write_text(text)
     wanted = levels(target)
@@ -182,7 +184,8 @@ def run(sizes, target, folder, jobs=None, progress=print):
     def work(item):
         level, crossing = item
         where = folder / level.folder
-        code, log = check.ngspice(where, check.deck(level, text, netlist.resolve(), offset=not crossing), level.label)
+        code, log = check.ngspice(where, check.deck(level, text, netlist.resolve(), conditions,
+                                                 offset=not crossing), level.label)
         result = outcome(level, crossing, code, log, text, sizes, where)
         state = f"void ({result.void})" if result.void else "simulated"
         progress(f"gate: {level.label}{reference_label(level)} {state} ({next(done)} of {len(wanted)})")

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from arnsize import kit as kit_module
+from arnsize.sizes import SizesError
 from arnsize.az1 import circuit, linear
 from arnsize.tables import TableError
 from arnsize.tables.lookup import BOLTZMANN, OperatingPoint, open_table
@@ -162,6 +163,8 @@ def solve(sizes, tables, condition, output_v):
     voltage, because the tail nears triode at the top of the input range; the other mirrors are taken as
     ideal."""
     devices = sizes.devices
+    if sizes.reference_ua is None:
+        raise SizesError(f"{sizes.path}: no reference_ua, which the prediction needs")
     unit = sizes.reference_ua * 1e-6 * condition.reference
     vdd = condition.vdd
     nodes = {"vdd": vdd, "vss": 0.0, "inp": condition.vcm, "inn": condition.vcm, "out": output_v}

@@ -1,10 +1,12 @@
 """AZ1 sign-off testbenches"""
 
+import math
+from dataclasses import dataclass
+
 BENCHES = ("op", "ac", "noise", "offset")
 DUT = "xdut vdd vss inp inn out ibias az1"
 
-# operating point held by the servo
-OUTPUT_V = 0.9
+# the servo's loop
 SERVO_BOUND_V = 0.3
 SERVO_K = 100
 SERVO_R = 1e9
@@ -37,41 +39,76 @@ class BenchError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """What a bench holds the circuit to: the reference current of the sizes file, and the load and
+    the output level of the target."""
+    reference_ua: float
+    load_pf: float
+    output_v: float
+
+    def scaled(self, reference):
+        """The conditions with the reference current moved by a factor, as a crossing moves it."""
+        return Conditions(self.reference_ua * reference, self.load_pf, self.output_v)
+
+
+def conditions_of(sizes, target):
+    """The bench conditions of a sizes file and its target; a missing or non-positive one stops with
+    the file and the key."""
+    found = {}
+    for key, source, where in (("reference_ua", sizes, sizes.path), ("load_pf", target, target.path),
+                               ("output_v", target, target.path)):
+        value = getattr(source, key, None)
+        if value is None:
+            raise BenchError(f"{where}: no {key}, which the benches need")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{where}: {key} {value!r} must be a number above 0")
+        found[key] = float(value)
+    return Conditions(**found)
+
+
 # One circuit serves every bench, so the benches differ only in their analyses. The servo's
 # low-pass is a noiseless resistor and a capacitor of farads, which keeps the loop open
 # at every ac and noise frequency. It senses the output through a unity-gain buffer, because
 # its resistor would otherwise load the output with 1 GOhm and halve the measured gain and
 # output resistance.
-CIRCUIT = f"""\
+def circuit(conditions):
+    """The sources, the load and the servo, at the given conditions."""
+    return f"""\
 .param vcm=0.65
 .param servo_k={SERVO_K}
 .param servo_r={SERVO_R:g}
 .param servo_c={SERVO_C:g}
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
-iref vdd ibias 0.4u
+iref vdd ibias {conditions.reference_ua:g}u
 vinp inp 0 dc {{vcm}} ac 1
 iout 0 out dc 0 ac 0
-cload out 0 2p
-bservo inn 0 v = {{vcm}} + {SERVO_BOUND_V:g}*tanh({{servo_k}}*(v(lp) - {OUTPUT_V:g}))
+cload out 0 {conditions.load_pf:g}p
+bservo inn 0 v = {{vcm}} + {SERVO_BOUND_V:g}*tanh({{servo_k}}*(v(lp) - {conditions.output_v:g}))
 eservo sense 0 out 0 1
 rservo sense lp {{servo_r}} noisy=0
 cservo lp 0 {{servo_c}}
-.nodeset v(inn)={{vcm}} v(out)={OUTPUT_V:g}
+.nodeset v(inn)={{vcm}} v(out)={conditions.output_v:g}
 """
+
 
 # A residual out of range prints an error line and ends ngspice with exit code 1, and
 # sign-off voids the run on either, so no figure of it is judged.
-RESIDUAL_CHECK = f"""\
+def residual_check(conditions):
+    return f"""\
 let residual_inn_mv = abs(v(inn) - v(inp))*1e3
-let residual_out_mv = abs(v(out) - {OUTPUT_V:g})*1e3
+let residual_out_mv = abs(v(out) - {conditions.output_v:g})*1e3
 print residual_inn_mv residual_out_mv
 if residual_inn_mv > {RESIDUAL_INN_MV} | residual_out_mv > {RESIDUAL_OUT_MV}
   echo Error: servo residual out of range so the run is void
   quit 1
 end
 """
-OPERATING_POINT = ".control\nop\n" + RESIDUAL_CHECK
+
+
+def operating_point(conditions):
+    return ".control\nop\n" + residual_check(conditions)
 
 ANALYSES = {
     "op": """\
@@ -141,16 +178,16 @@ def _check(bench):
         raise BenchError(f"no bench {bench!r} (benches: {', '.join(BENCHES)})")
 
 
-def code(bench):
-    """The bench's SPICE lines, without title line and DUT instance."""
+def code(bench, conditions):
+    """The bench's SPICE lines at the given conditions, without title line and DUT instance."""
     _check(bench)
-    return CIRCUIT + OPERATING_POINT + ANALYSES[bench] + ".endc\n"
+    return circuit(conditions) + operating_point(conditions) + ANALYSES[bench] + ".endc\n"
 
 
-def deck(bench, dut_include=None):
+def deck(bench, conditions, dut_include=None):
     """A whole deck of the bench, for runs outside sign-off."""
     _check(bench)
-    lines = [f"* AZ1 {bench} testbench", code(bench).rstrip("\n"), DUT]
+    lines = [f"* AZ1 {bench} testbench", code(bench, conditions).rstrip("\n"), DUT]
     if dut_include is not None:
         lines.append(f".include {dut_include}")
     lines.append(".end")

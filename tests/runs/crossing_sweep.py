@@ -123,6 +123,7 @@ def main(argv=None):
     text, _ = check.gate_sources(circuit.spice(sizes))
     netlist = FOLDER / "az1_gate_sources.spice"
     netlist.write_text(text)
+    conditions = benches.conditions_of(sizes, target)
     print(f"crossing sweep: {args.sizes}, vcm from {START_V:g} V in {STEP_V:g} V steps until the gain "
           f"falls below {GAIN_DB:g} dB, {levels()[-1]:g} V at most")
 
@@ -133,7 +134,7 @@ def main(argv=None):
             level = check.Level(name, crossing.process, crossing.temp, crossing.vdd, vcm, crossing.reference)
             folder = FOLDER / level.folder
             try:
-                code, log = check.ngspice(folder, check.deck(level, text, netlist.resolve(), offset=False),
+                code, log = check.ngspice(folder, check.deck(level, text, netlist.resolve(), conditions, offset=False),
                                           level.label)
                 result = gate.outcome(level, True, code, log, text, sizes, folder)
                 step = step_of(result, check.parse(log))

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # import the working tree's arnsize, wherever the package is installed from
 sys.path.insert(0, str(ROOT))
 
-from arnsize import kit, sizes as sizes_module  # noqa: E402
+from arnsize import kit, sizes as sizes_module, target as target_module  # noqa: E402
 from arnsize.az1 import check, circuit  # noqa: E402
 from arnsize.az1.check import CheckError  # noqa: E402
 from arnsize.views import benches  # noqa: E402
@@ -23,11 +23,11 @@ WORKERS = 3
 FOLDER = ROOT / "build" / "runs" / "offset_means"
 
 
-def deck(seed, vcm, netlist):
-    """The offset bench with the kit's mismatch on, one draw fixed by its seed."""
+def deck(seed, vcm, netlist, conditions):
+    """The offset bench at the sizing's bench conditions with the kit's mismatch on, one draw fixed by its seed."""
     # The seed is given as an option in the deck, because ngspice 45 does not repeat a draw for
     # rndseed in .spiceinit.
-    _, body = benches.deck("offset", netlist).split("\n", 1)
+    _, body = benches.deck("offset", conditions, netlist).split("\n", 1)
     if ".param vcm=0.65" not in body:
         raise CheckError("the offset bench has no line '.param vcm=0.65' to set")
     header = [f"* AZ1 offset, seed {seed}, vcm {vcm:g} V", f'.lib "{kit.library()}" {PROCESS}_mm',
@@ -78,10 +78,12 @@ def seed_proof(first, repeat, other):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="AZ1 offset means at two input levels")
     parser.add_argument("--sizes", default="design/az1/az1.sizes.yaml")
+    parser.add_argument("--target", help="target of the bench conditions (default: the one the sizes file names)")
     args = parser.parse_args(argv)
 
-    # write the cell netlist
+    # write the cell netlist, and take the bench conditions from the sizes and their target
     sizes = sizes_module.load(Path(args.sizes))
+    conditions = benches.conditions_of(sizes, target_module.load(args.target or sizes.target))
     FOLDER.mkdir(parents=True, exist_ok=True)
     netlist = FOLDER / "az1.spice"
     netlist.write_text(circuit.spice(sizes))
@@ -93,7 +95,7 @@ def main(argv=None):
         folder = FOLDER / name
         label = f"seed {seed} vcm {vcm:g}"
         try:
-            code, log = check.ngspice(folder, deck(seed, vcm, netlist), label)
+            code, log = check.ngspice(folder, deck(seed, vcm, netlist, conditions), label)
             return job, offset(code, log, label, folder), None
         except CheckError as error:
             return job, None, str(error)

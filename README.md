@@ -27,6 +27,8 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 
 `arnsize check design/az1/az1.sizes.yaml` holds the prediction to ngspice with one deck for each corner and input level: gm of every device, output resistance, UGB and white noise within 15 percent, the phase margin within 5 degrees of the ac analysis, the folding node within 15 mV, the offset sum within 15 percent of a second simulation from 1 mV gate sources, and the predicted miss list equal to the simulated one. `--signoff-sim` adds the logs of `signoff sim`, whose missed rows must match too. It ends with `arnsize check: PASS` or `FAIL`.
 
+Every deck that simulates a sizing, the four sign-off testbenches, the gate's decks and the check's decks, takes its reference current from `reference_ua` of the sizes file (times a crossing's `reference` factor), its load from `load_pf` of the target and the servo's output level from `output_v` of the target; the target is the one the sizes file names, or `--target`. A missing or non-positive value stops the tool with exit code 2. The user guide's page Sizing AZ1, section Bench conditions, gives the values for targets/az1.yaml.
+
 | Port | Direction | Function |
 | --- | --- | --- |
 | vdd | supply | 1.8 V nominal |
@@ -34,7 +36,7 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 | inp | input | non-inverting input |
 | inn | input | inverting input |
 | out | output | single-ended output |
-| ibias | input | reference current of 0.4 uA, sunk from a source at vdd |
+| ibias | input | reference current of the sizes file (0.4 uA for targets/az1.yaml), sunk from a source at vdd |
 
 | Row | Limit | Schematic, worst of tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V |
 | --- | --- | --- |
