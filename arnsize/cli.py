@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import time
 from pathlib import Path
 
 from arnsize import kit
@@ -51,12 +52,16 @@ def cmd_size(args):
     (folder / name).write_text(sizing.sizes_text(target, devices))
     sizes = sizes_module.load(folder / name)
     supplies, wanted = report.levels(target.limits, target.vcm_v)
+    started = time.process_time()
     tables = predict.open_tables(args.tables, corners, sizes, target.kit)
+    opened = time.process_time() - started
     conditions = [predict.Condition(corner_name, supplies[corner_name], vcm) for corner_name, vcm in wanted]
-    predictions, timed = predict.predict_all(sizes, tables, conditions, target.output_v, target.load_pf * 1e-12,
-                                             timed_vcm=target.vcm_v)
+    predictions, _ = predict.predict_all(sizes, tables, conditions, target.output_v, target.load_pf * 1e-12,
+                                         timed_vcm=target.vcm_v)
     lines, unpredicted = report.judge(target.limits, predictions)
-    text = report.text(lines, unpredicted, predictions) + "\n" + predict.benchmark_text(*timed)
+    timed = [item for item in conditions if item.vcm in target.vcm_v]
+    found = predict.benchmark(sizes, tables, timed, target.output_v, target.load_pf * 1e-12)
+    text = report.text(lines, unpredicted, predictions) + "\n" + predict.benchmark_text(found, opened)
     print(text, end="", flush=True)
 
     # the gate before layout, on ngspice runs of the sized schematic

@@ -160,20 +160,46 @@ How the prediction works
 The tool solves the node voltages from the tables: the reference diode and its
 degeneration drop, the bias diodes (a series stack finger by finger, its lower
 fingers in triode), the folding nodes under the NMOS cascodes, the mirror gate
-and the common source of the pair at each input level. The tail's current is
-read from the tables at the tail's own drain voltage, because the tail comes
-near triode at the top of the input range, and the other mirrors are taken as
-ideal. This matters because the cascode branches carry what the input devices
-leave of the sinks' current, so a tail 2 percent short moves 0.07 uA into each
-0.6 uA branch, about 11 percent more.
+and the common source of the pair at each input level. Each of these is one
+equation, the log of a finger's table current equal to the log of the current
+it must carry, and the pair's current is one more unknown, held by the tail's
+current read from the tables at the tail's own drain voltage. The tail is
+read there because it comes near triode at the top of the input range, and
+the other mirrors are taken as ideal. This matters because the cascode
+branches carry what the input devices leave of the sinks' current, so a tail
+2 percent short moves 0.07 uA into each 0.6 uA branch, about 11 percent more.
+
+The whole network is solved by damped Newton steps, every corner and input
+level at once, with the slopes of the log current along vgs, vds and vsb
+taken from the tables' own splines. The first guess comes from a coarse
+reading of each role's current against its gate voltage. A network that has
+not settled in 60 steps is a failed prediction ("the bias did not settle"),
+as is a finger outside its table or at a density outside the usable range at
+its length (the error names the role, its length and the density).
+
+Every table's bicubic splines are fitted when the table is opened, and the
+tables of every corner are stacked, so that one read serves every finger of
+every corner. The splines are those that SciPy's RectBivariateSpline fits,
+with the same knots and coefficients, so a value differs from that fit only by
+rounding (tests/test_spline.py).
 
 The small-signal figures then come from one linear circuit of the whole OTA.
 Every finger group of the schematic, bias legs included, becomes gm, gds and
 gmb with its whole capacitance matrix, its junctions and its gate overlaps,
 each read from the tables at the group's own bias, and a series stack keeps its inner node. inp
 is driven, inn is held at its bias as the benches' servo holds it, the rails
-are grounded and the 2 pF load sits on out. The node equations are solved over
-frequency with NumPy. The DC gain and the phase are read at 0.1 Hz and above,
+are grounded and the target's load (2 pF for targets/az1.yaml) sits on out.
+The node equations are solved over frequency with NumPy and SciPy, the six
+circuits of a candidate together. A sweep of 40 points a decade finds the
+crossing's grid step and the phase's branch. It is taken from the eigenvalues
+of each circuit, since G + sC = (G + s0 C)(I + (s - s0) K) with
+K = (G + s0 C)^-1 C, and where it disagrees with direct solves at every 50th
+point by more than 1e-6 it is taken from the generalized Schur form instead.
+The DC gain, the UGB and the phase at the UGB are each read from a direct
+solve. The noise is carried to out through the same eigenvalues, checked
+against direct solves at 1 Hz, 316 Hz and 100 kHz, and through direct solves
+at every frequency where they disagree. The DC gain and the phase are read at
+0.1 Hz and above,
 as the ac bench reads them, the UGB is the first fall of the gain through
 0 dB, and the output resistance is the impedance at out at 0.1 Hz with the
 inputs held. Each device's white and 1/f drain noise is carried to out through
@@ -190,14 +216,37 @@ each beside a zero. What remains below the UGB's tenfold is a real pole at
 zeros at -0.215 +/- j11.2 MHz, a zero in the right half-plane at 12.8 MHz, and
 poles from 10 to 23 MHz with their zeros beside them.
 
-At the end of its report the tool prints the CPU time of the six predictions
-at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, measured after the tables are
-loaded. In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 they took
-1700 ms, against a budget of 20 ms, most of it in the bias solve's inversions
-of the tables. In the CI run of ``.ci/run`` on two cores the same day they took
-2958 ms. The figure includes the set-up of the splines that the first
-prediction reads, and it is process CPU time, so it varies with the machine's
-load. It stands in signoff/pending.
+At the end of its report the tool prints the time to open the tables and the
+CPU time of one candidate at tt, ss_hot and ff_cold at vcm 0.3 and 1.0 V, the
+median over at least 50 candidates. Each candidate is the sizes with one
+role's length stepped over the lengths of its table, role by role; a
+candidate whose prediction fails is counted as tried and not timed. This is
+the cost that a search over the designer's choices pays for each candidate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prediction
+     - Run
+     - CPU time
+   * - the solver of nested root finds, six conditions one after another
+     - ``.ci/run`` on two cores, 2026-12-23 (before this change)
+     - 1641 ms for the six conditions
+   * - the Newton solve and the stacked tables, six conditions together
+     - ``arnsize size targets/az1.yaml`` on two cores, 2026-12-23
+     - median 14.7 ms for one candidate, over 50 candidates predicted of 59
+       tried; the tables opened in 15.6 s
+
+The new solve is held to the old one by tests/test_bias_solve.py: at the six
+points of the committed sizes every bias node lies within 0.5 mV of the old
+solver's (largest difference 0.0013 mV) and every figure within 0.05 dB, 0.2
+degrees or 0.5 percent, against a fixture of the old solver's values
+(tests/fixtures/predict/old_solver.yaml, with its generator and the commit it
+ran on). The report's rows, headroom, noise shares and miss list printed the
+same as the old solver's in the CI run before this change, but for the last
+digit of one ripple figure and of two poles and zeros. The time is process
+CPU time and varies with the machine and its load: with four other cores busy
+with the tests the same run took a median of 28.1 ms.
 
 The gate before layout
 ----------------------

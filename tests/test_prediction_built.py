@@ -98,16 +98,22 @@ def test_benchmark_prints_the_six_conditions():
     supplies, wanted = report.levels(goal.limits, goal.vcm_v)
     conditions = [predict.Condition(name, supplies[name], vcm) for name, vcm in wanted]
     found, (seconds, count) = predict.predict_all(sized, tables, conditions, goal.output_v, 2e-12)
-    text = predict.benchmark_text(seconds, count)
+    text = predict.benchmark_text(predict.Benchmark([seconds], 1, count), 2.5)
     print(text)
     assert list(found) == wanted
     assert count == 6 and seconds > 0
-    assert text.startswith(f"Prediction time: {seconds * 1e3:.0f} ms of CPU for 6 conditions")
+    assert text.splitlines() == [
+        "Tables opened in 2500 ms of CPU",
+        f"Prediction time: median {seconds * 1e3:.1f} ms of CPU for one candidate at 6 conditions, over 1 "
+        f"candidates predicted of 1 tried (the sizes with one role's length stepped over its table's lengths), "
+        f"{'within' if seconds * 1e3 <= 20 else 'over'} the budget of 20 ms"]
 
 
-@pytest.mark.parametrize("seconds, word", [(0.0201, "over"), (0.0199, "within")])
+@pytest.mark.parametrize("seconds, word", [([0.0201], "over"), ([0.0199], "within"),
+                                           ([0.030, 0.0199, 0.001], "within"), ([0.001, 0.0201, 0.030], "over"),
+                                           ([], "over")])
 def test_benchmark_budget_on_both_sides(seconds, word):
-    assert f", {word} the budget of 20 ms" in predict.benchmark_text(seconds, 6)
+    assert f", {word} the budget of 20 ms" in predict.benchmark_text(predict.Benchmark(seconds, 3, 6), 1.0)
 
 
 def test_inner_node_of_the_bias_stack_lies_between_its_ends():

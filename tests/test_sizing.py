@@ -191,14 +191,6 @@ def test_headroom_of_a_missing_role_fails():
         predict.worst_headroom({"sink": _Point(0.1, 0.2)}, "tail")
 
 
-def test_fixed_point_that_never_settles_fails():
-    from arnsize.az1 import predict
-    from arnsize.tables import TableError
-    assert predict._settle(lambda v: 0.5, 0.0, "case") == pytest.approx(0.5, abs=1e-5)
-    with pytest.raises(TableError, match="drifting node did not settle in 40 passes"):
-        predict._settle(lambda v: v + 1.0, 0.0, "drifting node")
-
-
 # views
 
 def test_schematic_holds_every_instance():

@@ -1,29 +1,25 @@
 """AZ1 figures predicted from the tables"""
 
 import dataclasses
+import functools
 import math
 import time
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
 
 from arnsize import kit as kit_module
-from arnsize.sizes import SizesError
-from arnsize.az1 import circuit, linear
+from arnsize.az1 import bias, circuit, linear
 from arnsize.tables import TableError
-from arnsize.tables.lookup import BOLTZMANN, OperatingPoint, open_table
+from arnsize.tables.lookup import BOLTZMANN, DC_ARRAYS, LOGARITHMIC, NOISE_ARRAYS, Bank, OperatingPoint, open_table
 from arnsize.tables.sweep import CAPACITANCES
 from arnsize.views.benches import AC_START_HZ, RIPPLE_OFFSET_V
 
-# CPU budget of one prediction at every corner and both input levels
+# CPU budget of one prediction at every corner and both input levels, and the candidates it is timed on
 BUDGET_MS = 20.0
-# fixed points settle within these many passes
-PASSES = 40
-TOLERANCE_V = 1e-6
-TAIL_PASSES = 4
-TAIL_TOLERANCE = 1e-5
+BENCHMARK_CANDIDATES = 50
 WHITE_HZ = 1e5
+NOISE_FREQUENCIES = np.logspace(0, math.log10(WHITE_HZ), 51)
 SATURATED = ("tail", "input_pair", "sink", "nmos_cascode", "pmos_cascode", "mirror")
 
 
@@ -43,8 +39,20 @@ class Prediction:
     headroom: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     noise_shares: dict = field(default_factory=dict)
-    poles: list = field(default_factory=list)
-    zeros: list = field(default_factory=list)
+    # poles and zeros are found on first reading, as only the report needs them
+    find_roots: object = field(default=None, repr=False, compare=False)
+
+    @functools.cached_property
+    def _roots(self):
+        return self.find_roots() if self.find_roots is not None else ([], [])
+
+    @property
+    def poles(self):
+        return self._roots[0]
+
+    @property
+    def zeros(self):
+        return self._roots[1]
 
 
 class Tables:
@@ -53,6 +61,7 @@ class Tables:
     def __init__(self, folder, corner, kit):
         self.folder, self.corner, self.kit = folder, corner, kit
         self.open = {}
+        self.bank = None
 
     def __call__(self, device):
         key = (device.model, device.finger_width_um)
@@ -60,212 +69,182 @@ class Tables:
             self.open[key] = open_table(self.folder, self.corner, device.model, device.finger_width_um, self.kit)
         return self.open[key]
 
+    def bank_for(self, tables):
+        """A bank that holds the given tables, kept for the next call."""
+        if self.bank is None or not self.bank.covers(tables):
+            self.bank = Bank(list(self.open.values()) + list(tables))
+        return self.bank
+
 
 def open_tables(folder, corners, sizes, kit):
-    """Every table that the sizes use at every corner, opened once."""
+    """Every table that the sizes use at every corner, opened once and stacked in one bank."""
     tables = {}
     for name, corner in corners.items():
         tables[name] = Tables(folder, corner, kit)
         for device in sizes.devices.values():
             tables[name](device)
+    bank = Bank([table for found in tables.values() for table in found.open.values()])
+    for found in tables.values():
+        found.bank = bank
     return tables
 
 
 def predict_all(sizes, tables, conditions, output_v, load_f, timed_vcm=(0.3, 1.0)):
-    """Predictions at every condition, the ones at the timed input levels first; returns them and the CPU
-    seconds and count of those timed."""
+    """Predictions at every condition, the ones at the timed input levels first and together; returns them
+    and the CPU seconds and count of those timed."""
     timed = [item for item in conditions if item.vcm in timed_vcm]
-    found = {}
     started = time.process_time()
-    for condition in timed:
-        found[(condition.corner, condition.vcm)] = predict(sizes, tables[condition.corner], condition, output_v,
-                                                           load_f)
+    found = dict(zip(((item.corner, item.vcm) for item in timed),
+                     predict_cases(sizes, [(tables[item.corner], item) for item in timed], output_v, load_f)))
     seconds = time.process_time() - started
-    for condition in conditions:
-        if (condition.corner, condition.vcm) not in found:
-            found[(condition.corner, condition.vcm)] = predict(sizes, tables[condition.corner], condition,
-                                                               output_v, load_f)
+    rest = [item for item in conditions if (item.corner, item.vcm) not in found]
+    if rest:
+        found.update(zip(((item.corner, item.vcm) for item in rest),
+                         predict_cases(sizes, [(tables[item.corner], item) for item in rest], output_v, load_f)))
     ordered = {(item.corner, item.vcm): found[(item.corner, item.vcm)] for item in conditions}
     return ordered, (seconds, len(timed))
 
 
-def benchmark_text(seconds, count):
-    over = "over" if seconds * 1e3 > BUDGET_MS else "within"
-    return (f"Prediction time: {seconds * 1e3:.0f} ms of CPU for {count} conditions after the tables were loaded, "
-            f"{over} the budget of {BUDGET_MS:g} ms\n")
+@dataclass
+class Benchmark:
+    seconds: list
+    tried: int
+    conditions: int
+
+    @property
+    def median_s(self):
+        return float(np.median(self.seconds)) if self.seconds else math.nan
 
 
-def _settle(update, start, what):
-    value = start
-    for _ in range(PASSES):
-        new = update(value)
-        if abs(new - value) < TOLERANCE_V:
-            return new
-        value = 0.5 * (value + new)
-    raise TableError(f"{what} did not settle in {PASSES} passes")
+def candidates(sizes, tables):
+    """The sizes with one role's length stepped over the lengths of its table, role by role."""
+    for role, device in sizes.devices.items():
+        for length in tables(device).lengths:
+            length = float(length)
+            if length != device.length_um:
+                changed = dataclasses.replace(device, length_um=length)
+                yield role, length, dataclasses.replace(sizes, devices={**sizes.devices, role: changed})
 
 
-def _gate(table, length, current, vds, vsb):
-    """Gate-source voltage of one finger carrying a current."""
-    return table.vgs_for_density(length, current / table.finger_width_um, vds, vsb)
+def benchmark(sizes, tables, conditions, output_v, load_f, least=BENCHMARK_CANDIDATES):
+    """CPU time of each candidate predicted at the conditions, over at least least candidates that predict;
+    a candidate whose prediction fails is counted as tried."""
+    cases_of = [(tables[item.corner], item) for item in conditions]
+    seconds, tried = [], 0
+    for _, _, candidate in candidates(sizes, cases_of[0][0]):
+        if len(seconds) >= least:
+            break
+        tried += 1
+        started = time.process_time()
+        try:
+            predict_cases(candidate, cases_of, output_v, load_f)
+        except TableError:
+            continue
+        seconds.append(time.process_time() - started)
+    return Benchmark(seconds, tried, len(conditions))
 
 
-def _diode(table, length, current, vsb, what):
-    return _settle(lambda v: _gate(table, length, current, v, vsb), 0.7, what)
-
-
-def _unit(tables, sizes, current):
-    """Gate and degeneration drop of one sink finger over its degeneration finger."""
-    sink, degeneration = sizes.devices["sink"], sizes.devices["degeneration"]
-    sink_table, degeneration_table = tables(sink), tables(degeneration)
-
-    def error(drop):
-        gate = drop + _diode(sink_table, sink.length_um, current, drop, "reference diode")
-        flowing = degeneration_table.value("id", degeneration.length_um, gate, drop, 0.0)
-        return math.log(flowing / current)
-
-    drop = brentq(error, 0.03, 0.6, xtol=1e-7)
-    gate = drop + _diode(sink_table, sink.length_um, current, drop, "reference diode")
-    return gate, drop
-
-
-def _stack(table, device, current, drop, what):
-    """Gate of a diode-connected stack of equal fingers in series, above a source at drop, and the inner
-    nodes from the drain side down; the lower fingers sit in triode, each at the drain voltage that
-    carries the current."""
-    length = device.length_um
-
-    def chain(gate):
-        source, inner = drop, []
-        for _ in range(device.series - 1):
-            def error(vds):
-                return math.log(table.value("id", length, gate - source, vds, source) / current)
-            low, high = table.vds[0], gate - source
-            if high <= low or error(low) > 0 or error(high) < 0:
-                raise TableError(f"{what}: a lower finger cannot carry {current:.3g} A at a gate of {gate:.3f} V")
-            source += brentq(error, low, high, xtol=1e-7)
-            inner.append(source)
-        return source, inner[::-1]
-
-    def gate_from(gate):
-        source, _ = chain(gate)
-        return source + _diode(table, length, current, source, what)
-
-    start = drop + _diode(table, length * device.series, current, drop, what)
-    if device.series == 1:
-        return start, []
-    gate = _settle(gate_from, start, what)
-    return gate, chain(gate)[1]
+def benchmark_text(found, open_seconds):
+    median = found.median_s
+    over = "over" if not median * 1e3 <= BUDGET_MS else "within"
+    return (f"Tables opened in {open_seconds * 1e3:.0f} ms of CPU\n"
+            f"Prediction time: median {median * 1e3:.1f} ms of CPU for one candidate at {found.conditions} "
+            f"conditions, over {len(found.seconds)} candidates predicted of {found.tried} tried (the sizes with one "
+            f"role's length stepped over its table's lengths), {over} the budget of {BUDGET_MS:g} ms\n")
 
 
 def solve(sizes, tables, condition, output_v):
-    """Node voltages of the sized OTA at one condition. The tail's current is read at the tail's own drain
-    voltage, because the tail nears triode at the top of the input range; the other mirrors are taken as
-    ideal."""
-    devices = sizes.devices
-    if sizes.reference_ua is None:
-        raise SizesError(f"{sizes.path}: no reference_ua, which the prediction needs")
-    unit = sizes.reference_ua * 1e-6 * condition.reference
-    vdd = condition.vdd
-    nodes = {"vdd": vdd, "vss": 0.0, "inp": condition.vcm, "inn": condition.vcm, "out": output_v}
-
-    # bias voltages
-    nodes["ibias"], drop = _unit(tables, sizes, unit)
-    for name in ("rref", "rpb", "rpc", "rnc", "sa", "sb"):
-        nodes[name] = drop
-    tail = devices["tail"]
-    nodes["pbias"] = vdd - _diode(tables(tail), tail.length_um, unit, 0.0, "pbias diode")
-    pcas = devices["pcas_bias"]
-    gate, inner = _stack(tables(pcas), pcas, unit, 0.0, "pcas diode")
-    nodes["pcas"] = vdd - gate
-    nodes.update({circuit.stack_net("MCP", step): vdd - value for step, value in enumerate(inner, 1)})
-    ncas = devices["ncas_bias"]
-    nodes["ncas"], inner = _stack(tables(ncas), ncas, unit, drop, "ncas diode")
-    nodes.update({circuit.stack_net("MNN", step): value for step, value in enumerate(inner, 1)})
-
-    # the pair's current, half of what the tail passes at its drain voltage
-    tail_table = tables(tail)
-
-    def excess(current):
-        _signal_nodes(sizes, tables, condition, nodes, unit, current)
-        flowing = tail.fingers * tail_table.value("id", tail.length_um, vdd - nodes["pbias"],
-                                                  max(vdd - nodes["tail"], tail_table.vds[0]), 0.0) / 2
-        return flowing / current - 1
-
-    # Plain passes settle in two or three while the tail is saturated; a tail in triode feeds back
-    # harder than that, so the current is then bracketed.
-    ideal = unit * tail.fingers / 2
-    pair_current = ideal
-    for _ in range(TAIL_PASSES):
-        error = excess(pair_current)
-        if abs(error) < TAIL_TOLERANCE:
-            break
-        pair_current *= 1 + error
-    else:
-        if excess(0.5 * ideal) <= 0 or excess(ideal) >= 0:
-            raise TableError("the tail current is not bracketed between half and all of its ideal value")
-        pair_current = brentq(excess, 0.5 * ideal, ideal, rtol=TAIL_TOLERANCE)
-        excess(pair_current)
-    return nodes, unit, pair_current, unit * devices["sink"].fingers - pair_current
+    """Node voltages of the sized OTA at one condition, with the reference unit, the pair's current and each
+    cascode branch's current."""
+    found = bias.solve(sizes, [(tables, condition)], output_v)[0]
+    return found.nodes, found.unit, found.pair_current, found.cascode_current
 
 
-def _signal_nodes(sizes, tables, condition, nodes, unit, pair_current):
-    """Nodes of the signal path for a given current in each input device; returns each cascode
-    branch's current."""
-    devices = sizes.devices
-    vdd, output_v = condition.vdd, nodes["out"]
-    cascode_current = unit * devices["sink"].fingers - pair_current
-    if cascode_current <= 0:
-        raise TableError("the sinks carry no more than the input pair, so the cascodes starve")
+class Points:
+    """Operating points asked for one by one and read from the tables together."""
 
-    # folding nodes under the nmos cascodes
-    cascode = devices["nmos_cascode"]
-    per_cascode = cascode_current / cascode.fingers
-    mirror, upper = devices["mirror"], devices["pmos_cascode"]
+    def __init__(self):
+        self.asked = []
+        self.found = None
 
-    def mirror_gate():
-        return vdd - _gate(tables(mirror), mirror.length_um, cascode_current / mirror.fingers,
-                           vdd - nodes["xa"], 0.0)
+    def saturated(self, tables, device, fingers, vgs, vds, vsb, checked=True):
+        """A device read at its bias; a device pushed below the table's first drain voltage is read there,
+        and keeps its own drain voltage, so that its headroom shows the shortfall."""
+        return self._ask(tables(device), device, fingers, vgs, vds, vsb, checked, False, vsb)
 
-    def upper_source(x, drain):
-        return nodes["pcas"] + _gate(tables(upper), upper.length_um, cascode_current / upper.fingers,
-                                     max(x - drain, 0.05), vdd - x)
+    def triode(self, tables, device, fingers, gate, drop, shown_vsb=0.0):
+        """The degeneration finger, which sits in triode below its sink; it is read without body bias and
+        shows shown_vsb as its own."""
+        return self._ask(tables(device), device, fingers, gate, drop, 0.0, False, True, shown_vsb)
 
-    nodes["d1"] = vdd - 0.7
-    for _ in range(PASSES):
-        before = nodes["d1"]
-        nodes["xa"] = _settle(lambda x: upper_source(x, nodes["d1"]), vdd - 0.25, "pmos cascode source")
-        nodes["d1"] = mirror_gate()
-        if abs(nodes["d1"] - before) < TOLERANCE_V:
-            break
-    else:
-        raise TableError(f"mirror gate did not settle in {PASSES} passes")
-    nodes["xb"] = _settle(lambda x: upper_source(x, output_v), vdd - 0.25, "output cascode source")
-    for fold, drain in (("fp", "d1"), ("fn", "out")):
-        nodes[fold] = _settle(
-            lambda v: nodes["ncas"] - _gate(tables(cascode), cascode.length_um, per_cascode,
-                                            max(nodes[drain] - v, 0.05), v),
-            0.3, f"folding node {fold}")
+    def _ask(self, table, device, fingers, vgs, vds, vsb, checked, triode, shown_vsb):
+        self.asked.append((table, device, fingers, float(vgs), float(vds), float(vsb), checked, triode,
+                           float(shown_vsb)))
+        return len(self.asked) - 1
 
-    # common source of the pair
-    pair = devices["input_pair"]
-    nodes["tail"] = _settle(
-        lambda s: condition.vcm + _gate(tables(pair), pair.length_um, pair_current / pair.fingers,
-                                        max(s - nodes["fn"], 0.05), 0.0),
-        condition.vcm + 0.5, "pair source")
-    return cascode_current
+    def read(self, bank):
+        """Every operating point asked for, in the order asked."""
+        tables = [item[0] for item in self.asked]
+        lengths = np.array([item[1].length_um for item in self.asked])
+        vgs = np.array([item[3] for item in self.asked])
+        vds = np.array([item[4] for item in self.asked])
+        vsb = np.array([item[5] for item in self.asked])
+        triode = np.array([item[7] for item in self.asked])
+        first_dc = np.array([table.vds[0] for table in tables])
+        first_noise = np.array([table.noise_vds[0] for table in tables])
+        dc_vds = np.where(triode, vds, np.maximum(np.maximum(vds, first_dc), first_noise))
+        noise_vds = np.where(triode, np.maximum(vds, first_noise), dc_vds)
+
+        # each distinct bias read once
+        keys = {}
+        rows = np.array([keys.setdefault((id(table), length, gate, drain, noise_drain, bulk), len(keys))
+                         for table, length, gate, drain, noise_drain, bulk
+                         in zip(tables, lengths, vgs, dc_vds, noise_vds, vsb)])
+        first = np.unique(rows, return_index=True)[1]
+        picked = [tables[row] for row in first]
+        dc, _ = bank.read("dc", DC_ARRAYS, picked, lengths[first], vgs[first], dc_vds[first], vsb[first])
+        noise, _ = bank.read("noise", NOISE_ARRAYS, picked, lengths[first], vgs[first], noise_vds[first], vsb[first])
+        dc, noise = dc[rows], noise[rows]
+        rows = rows.tolist()
+        for values, names in ((dc, DC_ARRAYS), (noise, NOISE_ARRAYS)):
+            for column, name in enumerate(names):
+                if name in LOGARITHMIC:
+                    values[:, column] = np.exp(values[:, column])
+        dc, noise = dc.tolist(), noise.tolist()
+        spreads, ranges, made = {}, {}, {}
+        self.found = []
+        for row, (table, device, fingers, gate, drain, _, checked, _, shown) in enumerate(self.asked):
+            values, (white, flicker, flicker_10k) = dc[row], noise[row]
+            same = (rows[row], fingers, drain, shown)
+            length = device.length_um
+            key = (id(table), length)
+            if checked:
+                if key not in ranges:
+                    ranges[key] = table.usable_range(length)
+                floor, ceiling = ranges[key]
+                density = values[0] / table.finger_width_um
+                if not floor <= density <= ceiling:
+                    table._check_density(length, density)
+            if same in made:
+                self.found.append(made[same])
+                continue
+            if (key, fingers) not in spreads:
+                spreads[(key, fingers)] = table.sigma_vth(length, fingers)
+            made[same] = OperatingPoint(
+                model=table.model, corner=table.corner, length_um=length, finger_width_um=table.finger_width_um,
+                fingers=fingers, vgs=gate, vds=drain, vsb=shown,
+                id=fingers * values[0], gm=fingers * values[1], gds=fingers * values[2], gmb=fingers * values[3],
+                vth=values[4], vdsat=values[5],
+                capacitance={name: fingers * value for name, value in zip(CAPACITANCES, values[6:])},
+                sid_white=fingers * white, sid_flicker=fingers * flicker,
+                flicker_slope=math.log(flicker / flicker_10k) / math.log(100.0),
+                gamma=white / (4 * BOLTZMANN * (table.temp + 273.15) * values[1]),
+                sigma_vth=spreads[(key, fingers)])
+            self.found.append(made[same])
+        return self.found
 
 
-def _point(tables, device, fingers, vgs, vds, vsb, checked=True):
-    """Operating point of a device; a device pushed below the table's first drain voltage is read there,
-    and keeps its own drain voltage, so that its headroom shows the shortfall."""
-    table = tables(device)
-    point = table.point(device.length_um, max(vds, table.vds[0], table.noise_vds[0]), vsb, vgs=vgs, fingers=fingers,
-                        checked=checked)
-    return dataclasses.replace(point, vds=vds)
-
-
-def bias_points(sizes, tables, nodes):
+def bias_points(sizes, tables, nodes, asked):
     """Operating points of the bias fingers, keyed apart from the signal roles; a series stack is left out."""
     devices, vdd = sizes.devices, nodes["vdd"]
     sink, degeneration, tail, pcas = (devices["sink"], devices["degeneration"], devices["tail"],
@@ -273,12 +252,13 @@ def bias_points(sizes, tables, nodes):
     drop, gate = nodes["rref"], nodes["ibias"]
     points = {}
     for key, drain in (("bias_reference_sink", "ibias"), ("bias_pbias_sink", "pbias"), ("bias_pcas_sink", "pcas")):
-        points[key] = _point(tables, sink, 1, gate - drop, nodes[drain] - drop, drop)
-    points["bias_degeneration"] = _triode(tables(degeneration), degeneration, 1, gate, drop)
-    points["bias_pbias_diode"] = _point(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["pbias"], 0.0)
-    points["bias_ncas_source"] = _point(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["ncas"], 0.0)
+        points[key] = asked.saturated(tables, sink, 1, gate - drop, nodes[drain] - drop, drop)
+    points["bias_degeneration"] = asked.triode(tables, degeneration, 1, gate, drop)
+    points["bias_pbias_diode"] = asked.saturated(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["pbias"], 0.0)
+    points["bias_ncas_source"] = asked.saturated(tables, tail, 1, vdd - nodes["pbias"], vdd - nodes["ncas"], 0.0)
     if pcas.series == 1:
-        points["bias_pcas_diode"] = _point(tables, pcas, 1, vdd - nodes["pcas"], vdd - nodes["pcas"], 0.0)
+        points["bias_pcas_diode"] = asked.saturated(tables, pcas, 1, vdd - nodes["pcas"], vdd - nodes["pcas"],
+                                                    0.0)
     return points
 
 
@@ -293,37 +273,65 @@ def worst_headroom(points, role):
 def predict(sizes, tables, condition, output_v, load_f):
     """Every figure at one condition; a bias that does not settle or a circuit that cannot be solved is a
     failed prediction (TableError), never a crash."""
+    return predict_cases(sizes, [(tables, condition)], output_v, load_f)[0]
+
+
+def predict_cases(sizes, cases, output_v, load_f):
+    """Every figure at each case (tables, condition), the bias and the operating points of all cases solved
+    and read together."""
     try:
-        return _predict(sizes, tables, condition, output_v, load_f)
+        return _predict_cases(sizes, cases, output_v, load_f)
     except (linear.SolveError, ValueError, ZeroDivisionError, OverflowError) as error:
-        raise TableError(f"no prediction at {condition.corner}, vcm {condition.vcm:g} V: {error}") from None
+        where = ", ".join(f"{condition.corner}, vcm {condition.vcm:g} V" for _, condition in cases)
+        raise TableError(f"no prediction at {where}: {error}") from None
 
 
-def _predict(sizes, tables, condition, output_v, load_f):
-    devices = sizes.devices
-    nodes, unit, pair_current, cascode_current = solve(sizes, tables, condition, output_v)
-    vdd, n = condition.vdd, nodes
-    result = Prediction(condition, nodes)
+def _predict_cases(sizes, cases, output_v, load_f):
+    solved = bias.solve(sizes, cases, output_v)
+    asked = Points()
+    wanted = [_ask_points(sizes, tables, found.nodes, asked) for (tables, _), found in zip(cases, solved)]
+    found = asked.read(cases[0][0].bank_for([item[0] for item in asked.asked]))
 
-    # operating points of one side of every signal device
+    # the linear circuits of every finger group at its own bias, solved together
+    circuits = [_network([_grouped(entry, found) for entry in groups], load_f) for _, groups in wanted]
+    responses = linear.loop_figures_many(circuits, "out", low_hz=AC_START_HZ)
+    linear.solve_rows_many(circuits, NOISE_FREQUENCIES, "out")
+    results = []
+    for (_, condition), state, (keys, _), circuit, response in zip(cases, solved, wanted, circuits, responses):
+        points = {key: found[index] for key, index in keys.items()}
+        results.append(_figures(condition, state, points, circuit, response))
+    return results
+
+
+def _ask_points(sizes, tables, n, asked):
+    """The operating points that the figures of one case need: one side of every signal device, the bias
+    fingers and every finger group of the linear circuit."""
+    devices, vdd = sizes.devices, n["vdd"]
     pair, sink, degeneration = devices["input_pair"], devices["sink"], devices["degeneration"]
     cascode, upper, mirror, tail = (devices["nmos_cascode"], devices["pmos_cascode"], devices["mirror"],
                                     devices["tail"])
     p = {}
-    p["input_pair"] = _point(tables, pair, pair.fingers, n["tail"] - n["inp"], n["tail"] - n["fn"], 0.0)
-    p["sink"] = _point(tables, sink, sink.fingers, n["ibias"] - n["sa"], n["fn"] - n["sa"], n["sa"])
-    deg_table = tables(degeneration)
-    p["degeneration"] = _triode(deg_table, degeneration, sink.fingers, n["ibias"], n["sa"])
-    p["nmos_cascode"] = _point(tables, cascode, cascode.fingers, n["ncas"] - n["fn"], n["out"] - n["fn"], n["fn"])
-    p["nmos_cascode_diode_side"] = _point(tables, cascode, cascode.fingers, n["ncas"] - n["fp"],
-                                          n["d1"] - n["fp"], n["fp"])
-    p["pmos_cascode"] = _point(tables, upper, upper.fingers, n["xb"] - n["pcas"], n["xb"] - n["out"], vdd - n["xb"])
-    p["pmos_cascode_diode_side"] = _point(tables, upper, upper.fingers, n["xa"] - n["pcas"], n["xa"] - n["d1"],
-                                          vdd - n["xa"])
-    p["mirror"] = _point(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xb"], 0.0)
-    p["mirror_diode_side"] = _point(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xa"], 0.0)
-    p["tail"] = _point(tables, tail, tail.fingers, vdd - n["pbias"], vdd - n["tail"], 0.0)
-    p.update(bias_points(sizes, tables, n))
+    p["input_pair"] = asked.saturated(tables, pair, pair.fingers, n["tail"] - n["inp"], n["tail"] - n["fn"], 0.0)
+    p["sink"] = asked.saturated(tables, sink, sink.fingers, n["ibias"] - n["sa"], n["fn"] - n["sa"], n["sa"])
+    p["degeneration"] = asked.triode(tables, degeneration, sink.fingers, n["ibias"], n["sa"])
+    p["nmos_cascode"] = asked.saturated(tables, cascode, cascode.fingers, n["ncas"] - n["fn"], n["out"] - n["fn"],
+                                        n["fn"])
+    p["nmos_cascode_diode_side"] = asked.saturated(tables, cascode, cascode.fingers, n["ncas"] - n["fp"],
+                                                   n["d1"] - n["fp"], n["fp"])
+    p["pmos_cascode"] = asked.saturated(tables, upper, upper.fingers, n["xb"] - n["pcas"], n["xb"] - n["out"],
+                                        vdd - n["xb"])
+    p["pmos_cascode_diode_side"] = asked.saturated(tables, upper, upper.fingers, n["xa"] - n["pcas"],
+                                                   n["xa"] - n["d1"], vdd - n["xa"])
+    p["mirror"] = asked.saturated(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xb"], 0.0)
+    p["mirror_diode_side"] = asked.saturated(tables, mirror, mirror.fingers, vdd - n["d1"], vdd - n["xa"], 0.0)
+    p["tail"] = asked.saturated(tables, tail, tail.fingers, vdd - n["pbias"], vdd - n["tail"], 0.0)
+    p.update(bias_points(sizes, tables, n, asked))
+    return p, _ask_groups(sizes, tables, n, asked)
+
+
+def _figures(condition, state, p, linear_circuit, response):
+    n, unit, pair_current, cascode_current = state.nodes, state.unit, state.pair_current, state.cascode_current
+    result = Prediction(condition, n)
     result.points = p
 
     # headroom by role, the worse side of each
@@ -331,16 +339,14 @@ def _predict(sizes, tables, condition, output_v, load_f):
         result.headroom[role] = worst_headroom(p, role)
     result.headroom["degeneration"] = p["degeneration"].vds - p["degeneration"].vdsat
 
-    # the linear circuit of every finger group at its own bias
-    linear_circuit = small_signal(sizes, tables, n, load_f)
-    response = linear.loop_figures(linear_circuit, "out", low_hz=AC_START_HZ)
+    # loop figures of the linear circuit
     gain = response.dc_gain
     r_out = abs(linear_circuit.solve([AC_START_HZ], inject="out", driven=False)[1]
                 [0, linear_circuit.free().index("out")])
-    result.poles, result.zeros = roots(linear_circuit, response.ugb_hz)
+    result.find_roots = functools.partial(roots, linear_circuit, response.ugb_hz)
 
     # drain noise of every group referred to the input
-    frequencies = np.logspace(0, math.log10(WHITE_HZ), 51)
+    frequencies = NOISE_FREQUENCIES
     gain_squared = np.abs(linear_circuit.transfer(frequencies, "out")) ** 2
     referred = {name: density / gain_squared
                 for name, density in linear_circuit.output_noise(frequencies, "out").items()}
@@ -378,26 +384,6 @@ def _predict(sizes, tables, condition, output_v, load_f):
     return result
 
 
-def _triode(table, device, fingers, gate, drop):
-    """The degeneration finger, which sits in triode below its sink."""
-    length = device.length_um
-    values = {name: table.value(name, length, gate, drop, 0.0) for name in
-              ("id", "gm", "gds", "gmb", "vdsat") + CAPACITANCES}
-    noise = {name: table.value(name, length, gate, max(drop, table.noise_vds[0]), 0.0)
-             for name in ("sid_white", "sid_flicker", "sid_flicker_10k")}
-    slope = math.log(noise["sid_flicker"] / noise["sid_flicker_10k"]) / math.log(100.0)
-    kelvin = table.temp + 273.15
-    return OperatingPoint(
-        model=table.model, corner=table.corner, length_um=length, finger_width_um=table.finger_width_um,
-        fingers=fingers, vgs=gate, vds=drop, vsb=0.0,
-        id=fingers * values["id"], gm=fingers * values["gm"], gds=fingers * values["gds"],
-        gmb=fingers * values["gmb"], vth=table.value("vth", length, gate, drop, 0.0), vdsat=values["vdsat"],
-        capacitance={name: fingers * values[name] for name in CAPACITANCES},
-        sid_white=fingers * noise["sid_white"], sid_flicker=fingers * noise["sid_flicker"],
-        flicker_slope=slope, gamma=noise["sid_white"] / (4 * BOLTZMANN * kelvin * values["gm"]),
-        sigma_vth=table.sigma_vth(length, fingers))
-
-
 # the linear circuit
 
 # groups that bias the OTA, as against its signal path
@@ -414,8 +400,8 @@ def group_bias(model, nodes, drain, gate, source, bulk):
     return vgs, vds, max(vsb, 0.0)
 
 
-def group_points(sizes, tables, nodes):
-    """One operating point for each finger group and step of a series stack, with its nets."""
+def _ask_groups(sizes, tables, nodes, asked):
+    """One operating point for each finger group and step of a series stack, with its nets, asked for."""
     found = []
     for group, role, count, drain, gate, source, bulk in circuit.GROUPS:
         device = sizes.devices[role]
@@ -429,22 +415,38 @@ def group_points(sizes, tables, nodes):
             vgs, vds, vsb = group_bias(device.model, nodes, upper, gate, lower, bulk)
             name = group if device.series == 1 else f"{group}S{step + 1}"
             if role == "degeneration":
-                point = _triode(tables(device), device, fingers, vgs, vds)
-                point = dataclasses.replace(point, vsb=vsb)
+                index = asked.triode(tables, device, fingers, vgs, vds, vsb)
             else:
-                point = _point(tables, device, fingers, vgs, vds, vsb, checked=False)
-            found.append((name, group, role, upper, gate, lower, bulk, point))
+                index = asked.saturated(tables, device, fingers, vgs, vds, vsb, checked=False)
+            found.append((name, group, role, upper, gate, lower, bulk, index))
     return found
+
+
+def group_points(sizes, tables, nodes):
+    """One operating point for each finger group and step of a series stack, with its nets."""
+    asked = Points()
+    groups = _ask_groups(sizes, tables, nodes, asked)
+    found = asked.read(tables.bank_for([item[0] for item in asked.asked]))
+    return [_grouped(entry, found) for entry in groups]
+
+
+def _grouped(entry, found):
+    return (*entry[:-1], found[entry[-1]])
 
 
 def small_signal(sizes, tables, nodes, load_f):
     """The OTA as a linear circuit: inp driven, inn held at its bias as the servo holds it, the rails
     grounded and the load on out."""
+    return _network(group_points(sizes, tables, nodes), load_f)
+
+
+def _network(grouped, load_f):
     held = {"vdd": 0.0, "vss": 0.0, "inp": 1.0, "inn": 0.0}
     network = linear.Circuit(held)
-    for name, group, role, drain, gate, source, bulk, point in group_points(sizes, tables, nodes):
+    for name, group, role, drain, gate, source, bulk, point in grouped:
         network.transistor(name, group, drain, gate, source, bulk, point.gm, point.gds, point.gmb,
-                           point.capacitance, noise=point.drain_noise)
+                           point.capacitance, noise=point.drain_noise,
+                           noise_law=(point.sid_white, point.sid_flicker, point.flicker_slope))
     network.admittance("out", "vss", capacitance=load_f)
     return network
 

@@ -1,7 +1,5 @@
 """gm/ID table lookup"""
 
-import bisect
-import functools
 import json
 import math
 import zipfile
@@ -9,11 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RectBivariateSpline
 from scipy.optimize import brentq
 
 from arnsize import kit as kit_module
-from arnsize.tables import FORMAT, TableError
+from arnsize.tables import FORMAT, TableError, spline
 from arnsize.tables.sweep import CAPACITANCES, combine_ranges, table_name
 
 BOLTZMANN = 1.380649e-23
@@ -113,11 +110,19 @@ class Table:
             raise TableError(f"{self.path}: table of corner {self.corner} ({self.process}, {self.temp:g} C), "
                              f"not of {corner.name} ({corner.process}, {corner.temp:g} C)")
         self._check_shapes(arrays)
-        self.arrays = arrays
-        self._splines = {}
         self._length_cache = {}
-        self._bulk_rows = tuple(float(value) for value in self.vsb)
-        self._bulk_rows_noise = tuple(float(value) for value in self.noise_vsb)
+        self._usable = {}
+        self.grid = Grid(self)
+        self.coefficients = {kind: _coefficients(arrays, names, self.grid.axes(kind))
+                             for kind, names in KINDS.items()}
+        self._arrays = None
+
+    @property
+    def arrays(self):
+        """The swept arrays, read again from the file, since the lookup keeps only the splines."""
+        if self._arrays is None:
+            self._arrays = _read(self.path)[1]
+        return self._arrays
 
     def _check_shapes(self, arrays):
         dc_shape = (self.lengths.size, self.vsb.size, self.vds.size, self.vgs.size)
@@ -132,16 +137,6 @@ class Table:
             raise TableError(f"{self.path}: header ranges or sigmas do not match the lengths")
 
     # interpolation
-    def _spline(self, name, index_length, index_bulk):
-        key = (name, index_length, index_bulk)
-        if key not in self._splines:
-            values = self.arrays[name][index_length, index_bulk]
-            if name in LOGARITHMIC:
-                values = np.log(np.maximum(values, 1e-40))
-            drains = self.noise_vds if name in NOISE_ARRAYS else self.vds
-            self._splines[key] = RectBivariateSpline(drains, self.vgs, values, kx=3, ky=3)
-        return self._splines[key]
-
     def _brackets(self, grid, value, what):
         if value < grid[0] - 1e-12 or value > grid[-1] + 1e-12:
             raise TableError(f"{self.path.name}: {what} {value:g} is outside the table's {grid[0]:g} to {grid[-1]:g}")
@@ -149,13 +144,6 @@ class Table:
         lower = upper - 1
         span = grid[upper] - grid[lower]
         return lower, upper, (value - grid[lower]) / span
-
-    def _bulk_weights(self, bulks, vsb):
-        """Quadratic weights over the three bulk rows nearest vsb, since the body effect is curved."""
-        if not bulks[0] - 1e-12 <= vsb <= bulks[-1] + 1e-12:
-            self._brackets(bulks, vsb, "vsb")
-        rows = self._bulk_rows_noise if bulks is self.noise_vsb else self._bulk_rows
-        return _bulk_weights(rows, float(vsb))
 
     def _length_brackets(self, length):
         if length < MIN_LENGTH_UM - 1e-12:
@@ -175,7 +163,6 @@ class Table:
         if name not in DC_ARRAYS + NOISE_ARRAYS:
             raise TableError(f"no quantity {name!r} in the tables")
         noise = name in NOISE_ARRAYS
-        bulks = self.noise_vsb if noise else self.vsb
         drains = self.noise_vds if noise else self.vds
         if vds < drains[0] - 1e-12 or vds > drains[-1] + 1e-12:
             raise TableError(f"{self.path.name}: vds {vds:g} V is outside the {'noise' if noise else 'dc'} "
@@ -183,24 +170,29 @@ class Table:
         vgs_array = np.atleast_1d(np.asarray(vgs, dtype=float))
         if vgs_array.min() < self.vgs[0] - 1e-12 or vgs_array.max() > self.vgs[-1] + 1e-12:
             raise TableError(f"{self.path.name}: vgs outside the table's {self.vgs[0]:g} to {self.vgs[-1]:g} V")
-        length_low, length_high, length_weight = self._length_brackets(length)
-        result = 0.0
-        for index_length, weight_length in ((length_low, 1 - length_weight), (length_high, length_weight)):
-            for index_bulk, weight_bulk in self._bulk_weights(bulks, vsb):
-                weight = weight_length * weight_bulk
-                if weight == 0:
-                    continue
-                spline = self._spline(name, index_length, index_bulk)
-                result = result + weight * spline.ev(np.full_like(vgs_array, vds), vgs_array)
+        bulks = self.noise_vsb if noise else self.vsb
+        if not bulks[0] - 1e-12 <= vsb <= bulks[-1] + 1e-12:
+            self._brackets(bulks, vsb, "vsb")
+        self._length_brackets(length)
+        count = vgs_array.size
+        kind = "noise" if noise else "dc"
+        found = self.grid.evaluate(kind, self.coefficients[kind][None], np.zeros(count, dtype=int),
+                                   np.full(count, float(length)), vgs_array, np.full(count, float(vds)),
+                                   np.full(count, float(vsb)), [KINDS[kind].index(name)])[0][:, 0]
         if name in LOGARITHMIC:
-            result = np.exp(result)
-        return result if np.ndim(vgs) else float(result[0])
+            found = np.exp(found)
+        return found if np.ndim(vgs) else float(found[0])
 
     def usable_range(self, length):
         """Usable density (A/um) at a length: the tighter range of the two table lengths around it."""
-        low, high, weight = self._length_brackets(length)
-        chosen = [self.ranges[index] for index, part in ((low, 1 - weight), (high, weight)) if part > 0]
-        return combine_ranges(chosen)
+        found = self._usable.get(length)
+        if found is None:
+            low, high, weight = self._length_brackets(length)
+            chosen = [self.ranges[index] for index, part in ((low, 1 - weight), (high, weight)) if part > 0]
+            found = combine_ranges(chosen)
+            if len(self._usable) < 1024:
+                self._usable[length] = found
+        return found
 
     def sigma_vth(self, length, fingers=1):
         low, high, weight = self._length_brackets(length)
@@ -283,23 +275,206 @@ class Table:
             sigma_vth=self.sigma_vth(length, fingers))
 
 
-@functools.lru_cache(maxsize=4096)
-def _bulk_weights(bulks, vsb):
-    upper = min(max(bisect.bisect_left(bulks, vsb), 1), len(bulks) - 1)
-    lower = upper - 1
-    weight = (vsb - bulks[lower]) / (bulks[upper] - bulks[lower])
-    if len(bulks) < 3:
-        return ((lower, 1 - weight), (upper, weight))
-    start = min(max(lower if weight >= 0.5 or lower == 0 else lower - 1, 0), len(bulks) - 3)
-    rows = range(start, start + 3)
-    weights = []
-    for row in rows:
-        product = 1.0
-        for other in rows:
-            if other != row:
-                product *= (vsb - bulks[other]) / (bulks[row] - bulks[other])
-        weights.append((row, product))
-    return tuple(weights)
+KINDS = {"dc": DC_ARRAYS, "noise": NOISE_ARRAYS}
+
+
+def _coefficients(arrays, names, axes):
+    """Spline coefficients of the named arrays, shaped (length, bulk, drain, gate, name)."""
+    drains, gates = axes
+    values = np.stack([np.log(np.maximum(arrays[name], 1e-40)) if name in LOGARITHMIC else arrays[name]
+                       for name in names], axis=-1)
+    return np.ascontiguousarray(np.moveaxis(spline.coefficients(np.moveaxis(values, -1, 0), drains, gates),
+                                            0, -1))
+
+
+class Grid:
+    """The sweep grid of a table: knots of its splines and the rules that weigh its lengths and bulk rows."""
+
+    def __init__(self, table):
+        self.lengths = np.log(table.lengths)
+        self.bulks = {"dc": table.vsb, "noise": table.noise_vsb}
+        self.drains = {"dc": table.vds, "noise": table.noise_vds}
+        self.gates = table.vgs
+        self.knots = {kind: (spline.knots(self.drains[kind]), spline.knots(self.gates)) for kind in KINDS}
+        self.same_knots = {kind: bool(np.array_equal(*self.knots[kind])) for kind in KINDS}
+        self.signature = tuple(tuple(float(value) for value in axis) for axis in (
+            table.lengths, table.vsb, table.vds, table.vgs, table.noise_vsb, table.noise_vds))
+        self._length_memo = {}
+        self._three = np.arange(3)
+        # denominators of the quadratic weights for each first row of three
+        self._lagrange = {}
+        for kind, rows in self.bulks.items():
+            starts = np.arange(max(rows.size - 2, 0))[:, None] + self._three
+            values = rows[starts] if rows.size >= 3 else np.ones((0, 3))
+            self._lagrange[kind] = np.stack(
+                [(values[:, row] - values[:, (row + 1) % 3]) * (values[:, row] - values[:, (row + 2) % 3])
+                 for row in range(3)], axis=-1)
+
+    def axes(self, kind):
+        return self.drains[kind], self.gates
+
+    def length_weights(self, lengths):
+        """The bracketing lengths of each point and their weights, linear in log length; one length where
+        every point lies on a swept length."""
+        key = lengths.tobytes()
+        found = self._length_memo.get(key)
+        if found is not None:
+            return found
+        logs = np.log(lengths)
+        upper = np.clip(np.searchsorted(self.lengths, logs), 1, self.lengths.size - 1)
+        lower = upper - 1
+        weight = (logs - self.lengths[lower]) / (self.lengths[upper] - self.lengths[lower])
+        if np.all((weight == 0) | (weight == 1)):
+            found = np.where(weight == 1, upper, lower)[:, None], np.ones((weight.size, 1))
+        else:
+            found = np.stack([lower, upper], axis=-1), np.stack([1 - weight, weight], axis=-1)
+        if len(self._length_memo) < 256:
+            self._length_memo[key] = found
+        return found
+
+    def bulk_weights(self, kind, vsb):
+        """Rows and quadratic weights over the three bulk rows nearest each vsb, with their slopes: the rows
+        start one below the bracketing pair where vsb lies in its lower half."""
+        rows = self.bulks[kind]
+        upper = np.clip(np.searchsorted(rows, vsb, side="left"), 1, rows.size - 1)
+        lower = upper - 1
+        weight = (vsb - rows[lower]) / (rows[upper] - rows[lower])
+        if rows.size < 3:
+            picked = np.stack([lower, upper, lower], axis=-1)
+            span = rows[upper] - rows[lower]
+            zero = np.zeros_like(weight)
+            return (picked, np.stack([1 - weight, weight, zero], axis=-1),
+                    np.stack([-1 / span, 1 / span, zero], axis=-1))
+        start = np.where((weight >= 0.5) | (lower == 0), lower, lower - 1)
+        start = np.minimum(np.maximum(start, 0), rows.size - 3)
+        scales = self._lagrange[kind][start]
+        offsets = vsb[:, None] - rows[start[:, None] + self._three]
+        first, second, third = offsets[:, 0], offsets[:, 1], offsets[:, 2]
+        weights = np.stack([second * third, first * third, first * second], axis=-1) / scales
+        slopes = np.stack([second + third, first + third, first + second], axis=-1) / scales
+        return start[:, None] + self._three, weights, slopes
+
+    def evaluate(self, kind, coefficients, tables, lengths, vgs, vds, vsb, names, slopes=False):
+        """Interpolated values of some names at each point (all names where names is None), as an array
+        (point, name), and with slopes the derivatives along vgs, vds and vsb. The coefficients are shaped
+        (table, length, bulk, drain, gate, name), and every argument is an array over the points."""
+        length_rows, length_weights = self.length_weights(lengths)
+        bulk_rows, bulk_weights, bulk_slopes = self.bulk_weights(kind, vsb)
+        drain_knots, gate_knots = self.knots[kind]
+        if self.same_knots[kind]:
+            first, basis, basis_slopes = spline.basis(drain_knots, np.concatenate([vds, vgs]))
+            count = vds.size
+            drain_first, drain_basis, drain_slopes = first[:count], basis[:count], basis_slopes[:count]
+            gate_first, gate_basis, gate_slopes = first[count:], basis[count:], basis_slopes[count:]
+        else:
+            drain_first, drain_basis, drain_slopes = spline.basis(drain_knots, vds)
+            gate_first, gate_basis, gate_slopes = spline.basis(gate_knots, vgs)
+        steps = np.arange(spline.DEGREE + 1)
+        patch = coefficients[tables[:, None, None, None, None], length_rows[:, :, None, None, None],
+                             bulk_rows[:, None, :, None, None], (drain_first[:, None] + steps)[:, None, None, :, None],
+                             (gate_first[:, None] + steps)[:, None, None, None, :]]
+        if names is not None:
+            patch = patch[..., names]
+        across = np.einsum("qlbijn,ql,qb->qijn", patch, length_weights, bulk_weights)
+        values = np.einsum("qijn,qi,qj->qn", across, drain_basis, gate_basis)
+        if not slopes:
+            return values, None
+        along_bulk = np.einsum("qijn,qi,qj->qn", np.einsum("qlbijn,ql,qb->qijn", patch, length_weights, bulk_slopes),
+                               drain_basis, gate_basis)
+        along_gate = np.einsum("qijn,qi,qj->qn", across, drain_basis, gate_slopes)
+        along_drain = np.einsum("qijn,qi,qj->qn", across, drain_slopes, gate_basis)
+        return values, (along_gate, along_drain, along_bulk)
+
+
+class Bank:
+    """Tables that share a sweep grid, with their spline coefficients stacked, so that one call reads many
+    fingers of many tables."""
+
+    def __init__(self, tables):
+        unique = list({id(table): table for table in tables}.values())
+        self.groups = []
+        self.place = {}
+        # readings that depend on a table and a length alone, kept by their users
+        self.curves = {}
+        by_grid = {}
+        for table in unique:
+            by_grid.setdefault(table.grid.signature, []).append(table)
+        for members in by_grid.values():
+            stacks = {kind: np.stack([table.coefficients[kind] for table in members]) for kind in KINDS}
+            for position, table in enumerate(members):
+                table.coefficients = {kind: stacks[kind][position] for kind in KINDS}
+                self.place[id(table)] = (len(self.groups), position)
+            stacks["id"] = np.ascontiguousarray(stacks["dc"][..., DC_ARRAYS.index("id"):DC_ARRAYS.index("id") + 1])
+            self.groups.append((members[0].grid, stacks))
+
+    def covers(self, tables):
+        return all(id(table) in self.place for table in tables)
+
+    def _split(self, tables):
+        where = np.array([self.place[id(table)] for table in tables], dtype=int).reshape(-1, 2)
+        return where[:, 0], where[:, 1]
+
+    def check(self, tables, lengths, vgs, vds, vsb, kind="dc"):
+        """Every point inside its table's sweep; the first one outside stops the lookup."""
+        axes = []
+        for value, what in ((vgs, "vgs"), (vds, "vds"), (vsb, "vsb")):
+            grids = [table.vgs if what == "vgs" else
+                     (table.noise_vds if kind == "noise" else table.vds) if what == "vds" else
+                     (table.noise_vsb if kind == "noise" else table.vsb) for table in tables]
+            low = np.array([grid[0] for grid in grids])
+            high = np.array([grid[-1] for grid in grids])
+            axes.append((value, what, low, high))
+        lows = np.array([table.lengths[0] for table in tables])
+        highs = np.array([table.lengths[-1] for table in tables])
+        outside = (lengths < np.maximum(lows, MIN_LENGTH_UM) - 1e-12) | (lengths > highs + 1e-12)
+        if outside.any():
+            row = int(np.argmax(outside))
+            tables[row]._length_brackets(float(lengths[row]))
+        for value, what, low, high in axes:
+            outside = (value < low - 1e-12) | (value > high + 1e-12)
+            if outside.any():
+                row = int(np.argmax(outside))
+                raise TableError(f"{tables[row].path.name}: {what} {value[row]:g} V is outside the table's "
+                                 f"{low[row]:g} to {high[row]:g} V")
+
+    def read(self, kind, names, tables, lengths, vgs, vds, vsb, slopes=False, strict=True):
+        """The named quantities at each point (logarithms for the logarithmic ones), shaped (point, name),
+        and with slopes their derivatives along vgs, vds and vsb."""
+        if strict:
+            self.check(tables, lengths, vgs, vds, vsb, kind)
+        indices = [KINDS[kind].index(name) for name in names]
+        stack = kind
+        if tuple(names) == ("id",):
+            stack, indices = "id", None
+        elif tuple(names) == KINDS[kind]:
+            indices = None
+        groups, positions = self._split(tables)
+        if len(self.groups) == 1:
+            grid, stacks = self.groups[0]
+            return grid.evaluate(kind, stacks[stack], positions, lengths, vgs, vds, vsb, indices, slopes)
+        values = np.zeros((len(tables), len(names)))
+        partials = [np.zeros_like(values) for _ in range(3)] if slopes else None
+        for group, (grid, stacks) in enumerate(self.groups):
+            chosen = groups == group
+            if not chosen.any():
+                continue
+            found, found_partials = grid.evaluate(kind, stacks[stack], positions[chosen], lengths[chosen],
+                                                  vgs[chosen], vds[chosen], vsb[chosen], indices, slopes)
+            values[chosen] = found
+            if slopes:
+                for partial, part in zip(partials, found_partials):
+                    partial[chosen] = part
+        return values, partials
+
+    def log_current(self, tables, lengths, vgs, vds, vsb, slopes=False, strict=False):
+        """Log of the finger current at each point; with slopes, also its derivatives along vgs, vds and
+        vsb. Unless strict, a point off the sweep is read at the nearest edge of the drain and gate axes."""
+        values, partials = self.read("dc", ("id",), tables, np.asarray(lengths, dtype=float),
+                                     np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float),
+                                     np.asarray(vsb, dtype=float), slopes, strict)
+        if not slopes:
+            return values[:, 0]
+        return values[:, 0], [partial[:, 0] for partial in partials]
 
 
 def _read(path):
