@@ -7,6 +7,7 @@ import numpy as np
 
 from arnsize import kit as kit_module
 from arnsize.az1 import circuit
+from arnsize.sizes import SizesError
 from arnsize.tables import TableError
 
 # Newton steps of the whole bias network, every condition at once
@@ -135,7 +136,6 @@ def solve(sizes, cases, output_v):
     steps over the whole bias network. The tail's current is read at the tail's own drain voltage; the
     other mirrors are taken as ideal."""
     if sizes.reference_ua is None:
-        from arnsize.sizes import SizesError
         raise SizesError(f"{sizes.path}: no reference_ua, which the prediction needs")
     count = len(cases)
     vdd = np.array([condition.vdd for _, condition in cases])

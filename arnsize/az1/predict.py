@@ -211,7 +211,7 @@ class Points:
                 if name in LOGARITHMIC:
                     values[:, column] = np.exp(values[:, column])
         dc, noise = dc.tolist(), noise.tolist()
-        spreads, ranges, made = {}, {}, {}
+        spreads, made = {}, {}
         self.found = []
         for row, (table, device, fingers, gate, drain, _, checked, _, shown) in enumerate(self.asked):
             values, (white, flicker, flicker_10k) = dc[row], noise[row]
@@ -219,12 +219,7 @@ class Points:
             length = device.length_um
             key = (id(table), length)
             if checked:
-                if key not in ranges:
-                    ranges[key] = table.usable_range(length)
-                floor, ceiling = ranges[key]
-                density = values[0] / table.finger_width_um
-                if not floor <= density <= ceiling:
-                    table._check_density(length, density)
+                table._check_density(length, values[0] / table.finger_width_um)
             if same in made:
                 self.found.append(made[same])
                 continue
