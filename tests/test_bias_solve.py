@@ -8,14 +8,11 @@ import numpy as np
 import pytest
 import yaml
 
-from arnsize import kit, sizes, target
+import built_az1
 from arnsize.az1 import bias, predict, report
 from arnsize.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "tables"
-COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
-TARGET = ROOT / "targets" / "az1.yaml"
 OLD_SOLVER = ROOT / "tests" / "fixtures" / "predict" / "old_solver.yaml"
 
 NODE_TOLERANCE_V = 0.5e-3
@@ -27,12 +24,7 @@ INVERSION_TOLERANCE_V = 0.1e-3
 
 @pytest.fixture(scope="module")
 def setting():
-    if not TABLES.is_dir():
-        pytest.fail(f"{TABLES} is missing; run 'make tables' before the tests")
-    goal = target.load(TARGET)
-    sized = sizes.load(COMMITTED)
-    corners = {corner.name: corner for corner in kit.corners(goal.limits)}
-    tables = predict.open_tables(TABLES, corners, sized, goal.kit)
+    goal, sized, _, tables = built_az1.load()
     supplies, wanted = report.levels(goal.limits, goal.vcm_v)
     conditions = [predict.Condition(name, supplies[name], vcm) for name, vcm in wanted if vcm in goal.vcm_v]
     return goal, sized, tables, conditions

@@ -9,14 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from arnsize import kit, sizes, target
+import built_az1
 from arnsize.az1 import linear, predict, report
 from arnsize.tables import TableError
+from built_az1 import COMMITTED, TABLES, TARGET
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "tables"
-COMMITTED = ROOT / "design" / "az1" / "az1.sizes.yaml"
-TARGET = ROOT / "targets" / "az1.yaml"
 SWAPPED = ROOT / "tests" / "faults" / "swapped_table_axes.patch"
 
 # Predict at every level that a row needs and print one line a level: the figures, or the failure. Any
@@ -45,12 +43,7 @@ for name, vcm in wanted:
 
 
 def loaded():
-    if not TABLES.is_dir():
-        pytest.fail(f"{TABLES} is missing; run 'make tables' before the tests")
-    goal = target.load(TARGET)
-    sized = sizes.load(COMMITTED)
-    corners = {corner.name: corner for corner in kit.corners(goal.limits)}
-    return goal, sized, corners, predict.open_tables(TABLES, corners, sized, goal.kit)
+    return built_az1.load()
 
 
 def run_copy(tmp_path, patch=None):
@@ -88,7 +81,7 @@ def test_solver_failure_is_a_failed_prediction(monkeypatch):
     def singular(*_, **__):
         raise linear.SolveError("the node equations are singular")
 
-    monkeypatch.setattr(predict.linear, "loop_figures", singular)
+    monkeypatch.setattr(predict.linear, "loop_figures_many", singular)
     with pytest.raises(TableError, match="no prediction at tt, vcm 0.3 V: the node equations are singular"):
         predict.predict(sized, tables["tt"], predict.Condition("tt", 1.8, 0.3), goal.output_v, 2e-12)
 

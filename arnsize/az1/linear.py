@@ -102,7 +102,6 @@ class Circuit:
         self._entries = []
         self._key = None
         self._built = None
-        self._schur = None
         self._last_rows = None
 
     def net(self, name):
@@ -218,123 +217,23 @@ class Circuit:
         for array in (g, c, g_drive, c_drive):
             array.setflags(write=False)
         self._built, self._key = (free, position, g, c, g_drive, c_drive), key
-        self._schur, self._last_rows = None, None
+        self._last_rows = None
         return self._built
-
-    def _factors(self):
-        """Real generalized Schur form of the pencil (G, C): G = Q A Z^T and C = Q B Z^T with B upper
-        triangular and A upper triangular but for 2 by 2 blocks on its diagonal."""
-        _, _, g, c, _, _ = self._matrices()
-        if self._schur is None:
-            try:
-                a, b, q, z = scipy.linalg.qz(g, c, output="real")
-            except (ValueError, np.linalg.LinAlgError) as error:
-                raise SolveError(f"the node equations could not be factored: {error}") from None
-            size = len(a)
-            blocks, start = [], 0
-            while start < size:
-                width = 2 if start + 1 < size and a[start + 1, start] != 0 else 1
-                blocks.append((start, width))
-                start += width
-
-            # columns of A and B interleaved, to meet the rows and s times the rows
-            above = np.empty((size, 2 * size), dtype=complex)
-            above[:, 0::2], above[:, 1::2] = a.T, b.T
-
-            # A pivot a + s b of a 1 by 1 block with both parts above twice the rounding floor can never
-            # be small, since s is imaginary, so only the others are checked at each frequency.
-            scale = (np.abs(g).sum(axis=0).max(), np.abs(c).sum(axis=0).max())
-            rounding = 2 * size * np.finfo(float).eps
-            doubtful = [start for start, width in blocks if width == 1 and not (
-                abs(a[start, start]) > rounding * scale[0] and abs(b[start, start]) > rounding * scale[1])]
-            self._schur = (a, b, q, z, blocks, above, scale, doubtful)
-        return self._schur
 
     def _rows(self, frequencies, output):
         """Voltage at the output for a unit current into each free net, as an array [frequency, net]: one
         solve of the transposed equations, kept for the next call at the same frequencies."""
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
-        free, position, g, c, _, _ = self._matrices()
+        _, position, _, _, _, _ = self._matrices()
         if output not in position:
             raise SolveError(f"{output} is not a free net of the circuit")
         key = (output, frequencies.tobytes())
         if self._last_rows is not None and self._last_rows[0] == key:
             return self._last_rows[1]
-        omega, matrices = _pencil(g, c, frequencies)
-        matrices = np.transpose(matrices, (0, 2, 1))
-        unit = np.zeros((omega.size, len(free), 1), dtype=complex)
-        unit[:, position[output], 0] = 1.0
-        try:
-            rows = np.linalg.solve(matrices, unit)[:, :, 0]
-        except np.linalg.LinAlgError:
-            raise SolveError("the node equations are singular") from None
-        if not np.all(np.isfinite(rows)):
-            raise SolveError("the node equations gave values that are not finite")
+        rows = _rows_direct(_stacked([self], output), frequencies, output)[0]
         rows.setflags(write=False)
         self._last_rows = (key, rows)
         return rows
-
-    def _sweep(self, frequencies, output):
-        """Voltage at the output driven by the held nets, at many frequencies at once, through the Schur
-        form, which costs a few products a net instead of an LU solve a frequency. Its orthogonal steps
-        can lose digits at low frequencies on a badly graded G, where the LU solve does not, so it serves
-        to find the crossing's grid step and the phase's branch, and no figure is taken from it."""
-        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
-        _, position, _, _, g_drive, c_drive = self._matrices()
-        if output not in position:
-            raise SolveError(f"{output} is not a free net of the circuit")
-        a, b, q, z, blocks, above, scale, doubtful = self._factors()
-        s = 2j * np.pi * frequencies
-        size = len(a)
-
-        # check the pivots that can be small; one this small is rounding on a singular pencil
-        floor = size * np.finfo(float).eps * (scale[0] + np.abs(s) * scale[1])
-        diagonal = np.diagonal(a)[:, None] + np.diagonal(b)[:, None] * s
-        if doubtful and np.any(np.abs(diagonal[doubtful]) <= floor):
-            raise SolveError("the node equations are singular")
-
-        # substitute forward through the transposed pencil, keeping each row and s times it
-        weights = z[position[output]]
-        found = np.empty((2 * size, s.size), dtype=complex)
-        for start, width in blocks:
-            both = above[start:start + width, :2 * start] @ found[:2 * start]
-            if width == 1:
-                row = found[2 * start]
-                np.subtract(weights[start], both[0], out=row)
-                row /= diagonal[start]
-                np.multiply(row, s, out=found[2 * start + 1])
-                continue
-
-            # a 2 by 2 block, a complex pair of roots, by Cramer's rule
-            first, second = weights[start] - both[0], weights[start + 1] - both[1]
-            below = a[start + 1, start]
-            beside = a[start, start + 1] + b[start, start + 1] * s
-            determinant = diagonal[start] * diagonal[start + 1] - below * beside
-            bound = floor * (np.abs(diagonal[start]) + np.abs(diagonal[start + 1]) + abs(below) + np.abs(beside))
-            if np.any(np.abs(determinant) <= bound):
-                raise SolveError("the node equations are singular")
-            found[2 * start] = (first * diagonal[start + 1] - below * second) / determinant
-            found[2 * start + 2] = (diagonal[start] * second - beside * first) / determinant
-            found[2 * start + 1] = found[2 * start] * s
-            found[2 * start + 3] = found[2 * start + 2] * s
-        rows = q @ found[0::2]
-        response = -(g_drive @ rows + (c_drive @ rows) * s)
-        if not np.all(np.isfinite(response)):
-            raise SolveError("the node equations gave values that are not finite")
-        return response
-
-    def _at(self, frequency, output):
-        """Voltage at the output at one frequency, driven by the held nets."""
-        _, position, g, c, g_drive, c_drive = self._matrices()
-        s = 2j * math.pi * frequency
-        try:
-            voltages = np.linalg.solve(g + s * c, -(g_drive + s * c_drive))
-        except np.linalg.LinAlgError:
-            raise SolveError("the node equations are singular") from None
-        value = complex(voltages[position[output]])
-        if not cmath.isfinite(value):
-            raise SolveError("the node equations gave values that are not finite")
-        return value
 
     def solve(self, frequencies, inject=None, driven=True):
         """Voltages of the free nets at each frequency, driven by the held nets' voltages (all held at
@@ -439,47 +338,7 @@ class Response:
 def loop_figures(circuit, output, low_hz=0.1, high_hz=1e9, per_decade=40):
     """DC gain at low_hz, the first fall of the gain through 1 and the phase margin there, the phase
     taken continuously from low_hz as ngspice's cph does; no crossing gives NaN for both."""
-    decades = math.log10(high_hz / low_hz)
-    grid = np.logspace(math.log10(low_hz), math.log10(high_hz), int(round(decades * per_decade)) + 1)
-    response = circuit._sweep(grid, output)
-    response[0] = circuit._at(grid[0], output)
-    magnitude = np.abs(response)
-    phase = np.unwrap(np.angle(response))
-    if magnitude[0] <= 1:
-        return Response(float(magnitude[0]), math.nan, math.nan)
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
-        return Response(float(magnitude[0]), math.nan, math.nan)
-    upper = int(below[0])
-    lower = upper - 1
-
-    ugb, at_ugb = _crossing(circuit, output, grid[lower], grid[upper], magnitude[lower], magnitude[upper])
-    step = math.remainder(cmath.phase(at_ugb) - float(phase[lower]), 2 * math.pi)
-    phase_ugb = math.degrees(float(phase[lower]) + step)
-    return Response(float(magnitude[0]), ugb, 180.0 + phase_ugb)
-
-
-def _crossing(circuit, output, low_hz, high_hz, low_gain, high_gain):
-    """Frequency between two grid points where the gain falls through 1, and the response there.
-    Illinois steps on log gain against log frequency, nearly a straight line there, each step solving one
-    frequency; a step stops the search once its error, estimated from the slope, is within tolerance."""
-    low, low_value = math.log10(low_hz), math.log(low_gain)
-    high, high_value = math.log10(high_hz), math.log(high_gain)
-    if high_value == 0:
-        return float(high_hz), circuit._at(high_hz, output)
-    for _ in range(CROSSING_STEPS):
-        slope = (high_value - low_value) / (high - low)
-        guess = high - high_value / slope
-        response = circuit._at(10 ** guess, output)
-        value = math.log(abs(response))
-        if (value > 0) != (high_value > 0):
-            low, low_value = high, high_value
-        else:
-            low_value /= 2
-        high, high_value = guess, value
-        if abs(value / slope) < CROSSING_TOLERANCE or abs(high - low) < CROSSING_TOLERANCE:
-            return 10 ** guess, response
-    raise SolveError(f"the unity-gain crossing did not settle in {CROSSING_STEPS} steps")
+    return loop_figures_many([circuit], output, low_hz, high_hz, per_decade)[0]
 
 
 # circuits of one topology, solved together
@@ -601,21 +460,30 @@ def _sweep_schur(stacked, frequencies, output):
 
 
 def loop_figures_many(circuits, output, low_hz=0.1, high_hz=1e9, per_decade=40):
-    """loop_figures of each circuit; circuits with the same free nets are swept and refined together."""
-    stacked = _stacked(circuits, output) if len(circuits) > 1 else None
+    """loop_figures of each circuit; circuits with the same free nets are swept and refined together, and
+    the others one by one."""
+    stacked = _stacked(circuits, output)
     if stacked is None:
-        return [loop_figures(circuit, output, low_hz, high_hz, per_decade) for circuit in circuits]
+        return [_loop_figures_stacked(_stacked([circuit], output), low_hz, high_hz, per_decade, output)[0]
+                for circuit in circuits]
+    return _loop_figures_stacked(stacked, low_hz, high_hz, per_decade, output)
+
+
+def _loop_figures_stacked(stacked, low_hz, high_hz, per_decade, output):
+    """loop_figures of each circuit of a stack: the sweep finds each crossing's grid step and phase branch,
+    and the DC gain, the crossing and the phase there come from direct solves."""
+    count = stacked[2].shape[0]
     decades = math.log10(high_hz / low_hz)
     grid = np.logspace(math.log10(low_hz), math.log10(high_hz), int(round(decades * per_decade)) + 1)
     response = _sweep_many(stacked, grid, output)
-    response[:, 0] = _at_many(stacked, np.full(len(circuits), grid[0]), output)
+    response[:, 0] = _at_many(stacked, np.full(count, grid[0]), output)
     magnitude = np.abs(response)
     phase = np.unwrap(np.angle(response), axis=1)
 
     # the first fall through 1 of each circuit
-    found = [None] * len(circuits)
+    found = [None] * count
     brackets = {}
-    for k in range(len(circuits)):
+    for k in range(count):
         below = np.nonzero(magnitude[k] <= 1)[0]
         if magnitude[k, 0] <= 1 or below.size == 0:
             found[k] = Response(float(magnitude[k, 0]), math.nan, math.nan)
@@ -636,8 +504,10 @@ def loop_figures_many(circuits, output, low_hz=0.1, high_hz=1e9, per_decade=40):
 
 
 def _crossing_many(stacked, output, low_hz, high_hz, low_gain, high_gain):
-    """_crossing of each circuit, the Illinois steps of all circuits taken together, one stacked solve a
-    step; a circuit that has settled keeps its answer."""
+    """Frequency between two grid points of each circuit where the gain falls through 1, and the response
+    there. Illinois steps on log gain against log frequency, nearly a straight line there, the steps of all
+    circuits taken together, one stacked solve a step; a step stops a circuit's search once its error,
+    estimated from the slope, is within tolerance, and a circuit that has settled keeps its answer."""
     low, low_value = np.log10(low_hz), np.log(low_gain)
     high, high_value = np.log10(high_hz), np.log(high_gain)
     count = low.size
@@ -693,7 +563,7 @@ def solve_rows_many(circuits, frequencies, output):
     """Each circuit's voltage at the output for a unit current into each free net, from one stacked solve
     of the transposed equations, kept by each circuit for its next call at these frequencies; circuits
     whose free nets differ are left to solve their own."""
-    stacked = _stacked(circuits, output) if len(circuits) > 1 else None
+    stacked = _stacked(circuits, output)
     if stacked is None:
         return
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
