@@ -849,6 +849,77 @@ gm over the 2 pF load within 10 percent now misses, at 11.1 percent under it
 the UGB lower the gain there while the output node adds only about 9 fF. It
 stays in the tests as a listed miss (strict xfail).
 
+Mutation draws
+--------------
+
+Two random draws of single-line mutants were run against pytest and
+``make check``: the second review's (seed 20261223, 16 mutants of the
+prediction, the check, the report, the table lookup and the target reader)
+caught 13, and a later review's (seed 20261224, 16 mutants of the linear
+circuit, the gate, the prediction, the check and the noise model) caught 12 by
+pytest and 13 with ``make check``. Each survivor is now a patch under
+tests/mutants/ that a test applies to a copy of the package (tests/planted.py)
+and runs the tests that guard it on, and each such run must fail. The copy
+without a patch must pass the same tests. A draw's line that no longer exists is
+planted as the same fault on today's code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw, survivor
+     - Patch
+     - Caught by
+   * - 1, the check's report prints "none" under a miss list that is not empty
+     - check_report_none
+     - the report's text holds every predicted and simulated miss
+       (tests/test_check_report.py)
+   * - 1, the NMOS cascode bias stack solved as one long diode
+     - bias_stack_one_diode, bias_stack_one_finger
+     - every bias node within 5 mV of ngspice at tt, vcm 0.3 V
+       (tests/test_bias_ngspice.py): 1.7 mV for the committed code, 9.2 mV
+       (ncas) and 71.0 mV under the two patches
+   * - 1, the offset sensitivity multiplied by the gate source's step
+     - check_offset_step
+     - equivalent in the product, see below
+   * - 2, the poles and zeros kept below ten over the UGB
+     - predict_roots_limit
+     - a pole and a zero each just inside and just outside ten times the UGB
+       (tests/test_predict_parts.py)
+   * - 2, the noise corner interpolated across two steps
+     - predict_noise_corner_step
+     - white plus 1/f noise with a 1 kHz corner on a grid of 3 points a
+       decade, 983.4 Hz by the code against 1131.9 Hz by the mutant, held
+       within 1 percent of 980.4 Hz
+   * - 2, the gate's limit text None
+     - gate_limit_none
+     - the limit text of a lower and an upper figure, and the gate report's
+       header and stop lines (tests/test_gate.py)
+   * - 2, ``misses`` returns None
+     - check_misses_none
+     - the miss lists of lines in both orders and of none, and the verdict
+       (tests/test_check_report.py)
+
+The four mutants of the first draw that only ``arnsize check`` caught are
+planted too, each as the nearest single-line change on today's code, since the
+draw did not record the lines: check_gm_scaling and check_lookup_scaling
+(gm compared in microsiemens from hand values), predict_offset_degeneration
+(the offset sum of stub points with a degeneration factor of 3 against a
+hand sum of 2.1213 mV sigma) and predict_noise_fingers (every current, noise
+density and capacitance of a group scaled by its finger count).
+
+The offset-sensitivity mutant of the first draw is equivalent in the product.
+The check divides the input's move by the gate source's step in mV, and at the
+check's step of exactly 1 mV dividing and multiplying by 1.0 give the same
+value. A test now sets the step to 2 mV on stub figures, where the mutant is
+off by the square of the step, so the patch fails that test, but no run of the
+product can tell the two apart while the step stays 1 mV.
+
+On today's code the bias-stack patches also fail the bias solve's tests
+against the stored figures of the old solver, and ``arnsize check`` still
+passes with them, every folding node 8.6 to 9.5 mV low against its 15 mV
+tolerance (a run of the check on a patched copy, 2026-12-23). Only the new
+test against ngspice holds the stack to a second simulation.
+
 How a finding is closed
 -----------------------
 

@@ -144,8 +144,9 @@ prediction reads the same three values, so a prediction and its simulation
 describe one circuit. A missing value, or one that is not above 0, stops the
 tool with exit code 2 and a message that names the file and the key. For
 targets/az1.yaml the values are 0.4 uA, 2 pF and 0.9 V, and the generated
-testbenches are byte for byte those that the constants of earlier releases
-wrote. The test case tests/cases/conditions/ (half the reference, 5 pF and
+testbenches were byte for byte those that the constants of earlier releases
+wrote, until the noise sweep's start moved from 10 Hz to 0.1 Hz (see Noise
+sweep below). The test case tests/cases/conditions/ (half the reference, 5 pF and
 0.8 V) holds the decks and testbenches to the case's values in each place
 where AZ1's stand, and two ngspice runs of the committed sizes at tt, vcm
 0.3 V hold the simulation to a hand calculation: in the pytest run of
@@ -153,6 +154,25 @@ where AZ1's stand, and two ngspice runs of the committed sizes at tt, vcm
 (ratio 0.4998, every branch being a mirror of the reference), and 4 pF gave a
 UGB of 1.963 MHz against 3.674 MHz into 2 pF (ratio 0.534, within the
 test's 10 percent of half, the hand calculation of gm over the load).
+
+Noise sweep
+-----------
+
+The noise testbench sweeps from 0.1 Hz to 100 kHz at 20 points a decade. It
+reads the white noise at 100 kHz and walks down from there to the 1/f corner,
+where the input-referred density is sqrt(2) times its 100 kHz value. The
+committed AZ1's corner lies at 2.59 to 4.84 kHz over the three corners and
+both input levels (``signoff sim signoff/az1.toml noise --schematic``,
+2026-12-23). The corner falls roughly as the inverse of the gate area of the
+devices whose 1/f noise dominates, so a corner below 0.1 Hz would need some
+26000 times AZ1's gate area, far beyond the area row. Where the density still
+stays below the corner at 0.1 Hz, the testbench prints no ``corner_khz`` and
+echoes a line that says so, and the prediction check and the gate then stop
+as undecided instead of judging a row without its figure. In the tests, the
+transconductor stand-in of tests/cases/benches/, whose only noise is the
+thermal noise of its output resistor, prints that line, with a white noise
+within 0.1 percent of sqrt(4kT/R)/gm. The prediction reads its noise over the
+same span at 10 points a decade.
 
 How the prediction works
 ------------------------

@@ -16,6 +16,7 @@ import pytest
 from arnsize import kit
 from arnsize import sizes as sizes_module
 from arnsize import target as target_module
+from arnsize.az1 import check
 from arnsize.views import benches
 from arnsize.views.benches import BenchError
 
@@ -583,3 +584,20 @@ def test_gain_ripple_and_ugb_of_the_stand_in(transconductor_ac):
     assert figures["ripple_nv"] * 1e-9 == pytest.approx(benches.RIPPLE_OFFSET_V / gain, rel=EXACT)
     assert figures["ugb_mhz"] * 1e6 == pytest.approx(ugb, rel=EXACT)
     assert figures["phase_margin_deg"] == pytest.approx(90, abs=0.1)
+
+
+def test_stand_in_without_flicker_noise_prints_no_corner(tmp_path):
+    """The stand-in's only noise is the thermal noise of its output resistor, so the input-referred
+    density is flat at sqrt(4kT/R)/gm and never reaches the corner within the sweep."""
+    print(f"noise bench on the stand-in {TRANSCONDUCTOR.name}", flush=True)
+    text = wrapped(benches.deck("noise", AZ1, TRANSCONDUCTOR)).replace(".param vcm=0.65", ".param vcm=0.3")
+    run = run_ngspice(tmp_path / "noise", text).check()
+    figures = run.figures()
+    hand = math.sqrt(4 * 1.380649e-23 * (27 + 273.15) / TRANSCONDUCTOR_R) / TRANSCONDUCTOR_GM
+    print(f"white {figures['white_nv']:.5f} nV/rtHz against {hand * 1e9:.5f} nV/rtHz by hand")
+    assert figures["white_nv"] * 1e-9 == pytest.approx(hand, rel=EXACT)
+    assert "corner_khz" not in figures
+    below = [line for line in run.log.splitlines() if "corner_khz not measured" in line]
+    assert below == [f"noise: corner_khz not measured as the density stays below 1.414 times its 100 kHz "
+                     f"value down to {benches.NOISE_START_HZ:g} Hz"]
+    assert check.parse(run.log)["corner_below_hz"] == benches.NOISE_START_HZ

@@ -183,6 +183,49 @@ def test_servo_that_leaves_the_output_off_fails():
         check.simulated(check.parse(log), LEVEL, check.instance_names(text))
 
 
+
+def below_sweep_line():
+    """The line that the noise bench echoes when the density never reaches the corner within its sweep."""
+    echoed = [line.strip().removeprefix("echo ") for line in benches.ANALYSES["noise"].splitlines()
+              if "corner_khz not measured" in line]
+    assert len(echoed) == 1
+    return echoed[0]
+
+
+def test_corner_below_the_noise_sweep_stops_as_undecided():
+    text, _ = check.gate_sources(netlist_text())
+    log = (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()
+    log = "\n".join(below_sweep_line() if line.startswith("corner_khz ") else line for line in log.splitlines())
+    found = check.parse(log)
+    assert "corner_khz" not in found and found["corner_below_hz"] == benches.NOISE_START_HZ
+    with pytest.raises(CheckError, match=f"undecided, .* no 1/f corner above {benches.NOISE_START_HZ:g} Hz"):
+        check.simulated(found, LEVEL, check.instance_names(text))
+
+
+def test_garbled_below_sweep_line_is_a_missing_corner():
+    text, _ = check.gate_sources(netlist_text())
+    log = (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()
+    garbled = below_sweep_line().replace(" Hz", "")
+    log = "\n".join(garbled if line.startswith("corner_khz ") else line for line in log.splitlines())
+    with pytest.raises(CheckError, match="printed no corner_khz"):
+        check.simulated(check.parse(log), LEVEL, check.instance_names(text))
+
+
+def test_offset_sensitivity_is_per_millivolt_at_any_step(monkeypatch):
+    """At the product's 1 mV step the step cancels out of the sensitivity, so hold it at a 2 mV step."""
+    text, _ = check.gate_sources(netlist_text())
+    log = (FIXTURES / "ngspice_tt_vcm0.3.txt").read_text()
+    base = check.parse(log)["vos_base_mv"]
+    moved = {"vos_mpa_mv": base + 2.0, "vos_mpb_mv": base - 2.0, "vos_msa_mv": base + 0.5}
+    log = "\n".join(f"{line.split()[0]} = {moved[line.split()[0]]!r}" if line.split()[:1] and
+                    line.split()[0] in moved else line for line in log.splitlines())
+    monkeypatch.setattr(check, "GATE_SOURCE_V", 2e-3)
+    found = check.simulated(check.parse(log), LEVEL, check.instance_names(text))
+    print({group: found.sensitivity[group] for group in ("MPA", "MPB", "MSA")})
+    assert found.sensitivity["MPA"] == pytest.approx(1.0, rel=1e-9)
+    assert found.sensitivity["MPB"] == pytest.approx(-1.0, rel=1e-9)
+    assert found.sensitivity["MSA"] == pytest.approx(0.25, rel=1e-9)
+
 # offset sum against a hand calculation
 
 def test_offset_sum_of_the_pair_alone():

@@ -424,3 +424,41 @@ def test_headroom_table_orders_roles_and_marks_misses():
     roles = [line.split()[0] for line in lines[lines.index("corners, vcm 0.3 V") + 2:] if line.strip()][:4]
     assert roles == ["tail", "input_pair", "sink", "degeneration"]
     assert any(line.startswith("sink") and line.split()[1] == "-10*" for line in lines)
+
+
+# limit text in the report
+
+def test_limit_text_of_a_lower_and_an_upper_limit():
+    lower = gate.Figure("dc_gain", "ac.dc_gain_db", low=88.0, unit="dB")
+    upper = gate.Figure("white_noise", "noise.white_nv", high=45.0, unit="nV/rtHz")
+    print(f"lower {lower.limit!r}, upper {upper.limit!r}")
+    assert lower.limit == ">= 88" and upper.limit == "<= 45"
+    assert gate.Figure("unity_gain_bandwidth", "ac.ugb_mhz", low=2.4, unit="MHz").limit == ">= 2.4"
+
+
+def test_report_prints_each_gate_limit_in_its_header_and_stop_lines():
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures["ac.dc_gain_db"] = 87.5
+    at(runs, "ff_cold", 1.0).figures["noise.white_nv"] = 45.5
+    report = gate.text(runs, gate.judge(runs, LIMITS))
+    print(report)
+    lines = report.splitlines()
+    header = next(line for line in lines if line.startswith("Simulated figures"))
+    assert header.endswith("gate: dc_gain >= 88 dB, unity_gain_bandwidth >= 2.4 MHz, "
+                           "white_noise <= 45 nV/rtHz, offset_sigma <= 1 mV")
+    assert "stop: ss_hot vcm 0.30: gate dc_gain 87.5 dB, limit >= 88, and no record shows it out of reach" in lines
+    assert "stop: ff_cold vcm 1.00: gate white_noise 45.5 nV/rtHz, limit <= 45, and no record shows it out of reach" \
+        in lines
+    assert "None" not in report
+
+
+def test_crossing_miss_prints_its_limit():
+    runs = corner_runs()
+    crossing = dataclasses.replace(runs[0], level=check.Level("fs_hot_low", "fs", 125.0, 1.62, 0.3),
+                                   crossing=True, figures=dict(runs[0].figures))
+    crossing.figures["ac.ugb_mhz"] = 2.3
+    runs.append(crossing)
+    verdict = gate.judge(runs, LIMITS)
+    print(verdict.crossing_misses)
+    assert verdict.passed
+    assert "fs_hot_low vcm 0.30: gate unity_gain_bandwidth 2.3 MHz, limit >= 2.4" in verdict.crossing_misses

@@ -39,6 +39,8 @@ UNCROSSED = ("ugb_mhz", "phase_margin_deg")
 NODES = ("fn", "fp", "ibias", "pbias", "pcas", "ncas", "d1", "tail")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INSTANCE = re.compile(r"^X(M[A-Z]+)(\d+)(S\d+)?$")
+# the noise bench's line where the density never rises to the corner within its sweep
+BELOW_SWEEP = re.compile(r"^noise: corner_khz not measured .* down to (\S+) Hz$")
 # bias of one finger of each group, as ngspice gives it
 PROBED = ("gm", "vgs", "vds", "vbs", "vdsat")
 
@@ -232,11 +234,14 @@ def deck(level, netlist_text, netlist_path, conditions, offset=True):
 
 
 def parse(log):
+    """Printed figures by name, and the start of the noise sweep where the 1/f corner lies below it."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
+        elif match := BELOW_SWEEP.match(line.strip()):
+            found["corner_below_hz"] = float(match[1])
     return found
 
 
@@ -246,6 +251,10 @@ def simulated(found, level, names, offset=True):
         if name not in found:
             raise CheckError(f"{level.label}: ngspice printed no {name}")
         return found[name]
+
+    if "corner_khz" not in found and "corner_below_hz" in found:
+        raise CheckError(f"{level.label}: undecided, since the noise run finds no 1/f corner above "
+                         f"{found['corner_below_hz']:g} Hz, the start of its sweep, so the corner has no figure")
 
     result = Simulated()
     for bench in ("op", "ac", "noise"):
@@ -554,7 +563,8 @@ def text(result, sizes_path):
         out.append(f"{kind:<18} {item.shown()[0]:>10} at {item.level} ({item.figure})")
     out += ["", "Miss list, predicted (row, corner, vcm)"]
     if result.predicted_misses is None:
-        out.append(f"  not made: no prediction at {len(result.unpredicted)} levels")
+        count = len(result.unpredicted)
+        out.append(f"  not made: no prediction at {count} level{'' if count == 1 else 's'}")
     else:
         out += [f"  {name} at {corner}, vcm {vcm:g} V" for name, corner, vcm in result.predicted_misses] or ["  none"]
     out += ["Miss list, simulated by the check's own decks"]

@@ -13,13 +13,15 @@ from arnsize.az1 import bias, circuit, linear
 from arnsize.tables import TableError
 from arnsize.tables.lookup import BOLTZMANN, DC_ARRAYS, LOGARITHMIC, NOISE_ARRAYS, Bank, OperatingPoint, open_table
 from arnsize.tables.sweep import CAPACITANCES
-from arnsize.views.benches import AC_START_HZ, RIPPLE_OFFSET_V
+from arnsize.views.benches import AC_START_HZ, NOISE_START_HZ, RIPPLE_OFFSET_V
 
 # CPU budget of one prediction at every corner and both input levels, and the candidates it is timed on
 BUDGET_MS = 20.0
 BENCHMARK_CANDIDATES = 50
 WHITE_HZ = 1e5
-NOISE_FREQUENCIES = np.logspace(0, math.log10(WHITE_HZ), 51)
+# ten points a decade over the noise bench's sweep
+NOISE_FREQUENCIES = np.logspace(math.log10(NOISE_START_HZ), math.log10(WHITE_HZ),
+                                round(10 * math.log10(WHITE_HZ / NOISE_START_HZ)) + 1)
 SATURATED = ("tail", "input_pair", "sink", "nmos_cascode", "pmos_cascode", "mirror")
 
 

@@ -18,10 +18,12 @@ RESIDUAL_OUT_MV = 1
 AC_START_HZ = 0.1
 AC_STOP_HZ = 100e6
 AC_POINTS = 20
-NOISE_START_HZ = 10
+# The noise sweep starts four decades below AZ1's 1/f corner, since a corner below it would need
+# some ten thousand times AZ1's gate area.
+NOISE_START_HZ = 0.1
 NOISE_STOP_HZ = 100e3
 NOISE_POINTS = 20
-WHITE_INDEX = 80
+WHITE_INDEX = round(NOISE_POINTS * math.log10(NOISE_STOP_HZ / NOISE_START_HZ))
 RIPPLE_OFFSET_V = 2e-3
 
 FIGURES = {

@@ -1,0 +1,35 @@
+"""Deliberate test bugs of the check and of the gate's limit text"""
+
+import pytest
+
+import planted
+
+REPORT = "tests/test_check_report.py"
+CASES = [
+    ("check_report_none.patch", [f"{REPORT}::test_report_lists_every_miss",
+                                 f"{REPORT}::test_report_prints_none_under_an_empty_list"]),
+    ("check_misses_none.patch", [f"{REPORT}::test_misses_are_sorted_and_unique_in_either_order",
+                                 f"{REPORT}::test_no_miss_gives_an_empty_list",
+                                 f"{REPORT}::test_verdict_on_the_miss_lists"]),
+    ("gate_limit_none.patch", ["tests/test_gate.py::test_limit_text_of_a_lower_and_an_upper_limit",
+                               "tests/test_gate.py::test_report_prints_each_gate_limit_in_its_header_and_stop_lines"]),
+    ("check_gm_scaling.patch", [f"{REPORT}::test_gm_is_compared_in_microsiemens"]),
+    ("check_lookup_scaling.patch", [f"{REPORT}::test_looked_up_gm_is_compared_in_microsiemens",
+                                    f"{REPORT}::test_lookup_gm_of_either_sign_is_its_magnitude"]),
+    ("check_offset_step.patch", ["tests/test_check.py::test_offset_sensitivity_is_per_millivolt_at_any_step"]),
+    ("check_corner_below_sweep.patch", ["tests/test_check.py::test_corner_below_the_noise_sweep_stops_as_undecided"]),
+]
+
+
+def test_copy_without_a_patch_passes(tmp_path):
+    tests = [test for _, named in CASES for test in named]
+    code, counts = planted.run_tests(planted.copy_with(tmp_path), tests)
+    print(f"unpatched copy: {counts}")
+    assert code == 0 and counts.get("failed", 0) == 0 and counts.get("passed", 0) >= len(tests)
+
+
+@pytest.mark.parametrize("patch, tests", CASES, ids=[name for name, _ in CASES])
+def test_deliberate_bug_fails_its_tests(tmp_path, patch, tests):
+    code, counts = planted.run_tests(planted.copy_with(tmp_path, patch), tests)
+    print(f"{patch}: {counts}")
+    assert code == 1 and counts.get("failed", 0) >= 1 and not counts.get("error")
