@@ -877,7 +877,8 @@ planted as the same fault on today's code.
      - bias_stack_one_diode, bias_stack_one_finger
      - every bias node within 5 mV of ngspice at tt, vcm 0.3 V
        (tests/test_bias_ngspice.py): 1.7 mV for the committed code, 9.2 mV
-       (ncas) and 71.0 mV under the two patches
+       (ncas) and 71.0 mV under the two patches, in the test's runs of
+       2026-12-23
    * - 1, the offset sensitivity multiplied by the gate source's step
      - check_offset_step
      - equivalent in the product, see below
@@ -888,8 +889,9 @@ planted as the same fault on today's code.
    * - 2, the noise corner interpolated across two steps
      - predict_noise_corner_step
      - white plus 1/f noise with a 1 kHz corner on a grid of 3 points a
-       decade, 983.4 Hz by the code against 1131.9 Hz by the mutant, held
-       within 1 percent of 980.4 Hz
+       decade, held within 1 percent of the exact 980.4 Hz, where the code
+       gives 983.4 Hz and the mutant 1131.9 Hz (both worked out for the
+       test's grid and checked in its runs of 2026-12-23)
    * - 2, the gate's limit text None
      - gate_limit_none
      - the limit text of a lower and an upper figure, and the gate report's

@@ -594,7 +594,7 @@ def test_stand_in_without_flicker_noise_prints_no_corner(tmp_path):
     run = run_ngspice(tmp_path / "noise", text).check()
     figures = run.figures()
     hand = math.sqrt(4 * 1.380649e-23 * (27 + 273.15) / TRANSCONDUCTOR_R) / TRANSCONDUCTOR_GM
-    print(f"white {figures['white_nv']:.5f} nV/rtHz against {hand * 1e9:.5f} nV/rtHz by hand")
+    print(f"white {figures['white_nv']:.5f} nV/rtHz against {hand * 1e9:.5f} nV/rtHz from sqrt(4kT/R)/gm")
     assert figures["white_nv"] * 1e-9 == pytest.approx(hand, rel=EXACT)
     assert "corner_khz" not in figures
     below = [line for line in run.log.splitlines() if "corner_khz not measured" in line]

@@ -183,7 +183,6 @@ def test_servo_that_leaves_the_output_off_fails():
         check.simulated(check.parse(log), LEVEL, check.instance_names(text))
 
 
-
 def below_sweep_line():
     """The line that the noise bench echoes when the density never reaches the corner within its sweep."""
     echoed = [line.strip().removeprefix("echo ") for line in benches.ANALYSES["noise"].splitlines()
@@ -225,6 +224,7 @@ def test_offset_sensitivity_is_per_millivolt_at_any_step(monkeypatch):
     assert found.sensitivity["MPA"] == pytest.approx(1.0, rel=1e-9)
     assert found.sensitivity["MPB"] == pytest.approx(-1.0, rel=1e-9)
     assert found.sensitivity["MSA"] == pytest.approx(0.25, rel=1e-9)
+
 
 # offset sum against a hand calculation
 

@@ -39,8 +39,8 @@ UNCROSSED = ("ugb_mhz", "phase_margin_deg")
 NODES = ("fn", "fp", "ibias", "pbias", "pcas", "ncas", "d1", "tail")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INSTANCE = re.compile(r"^X(M[A-Z]+)(\d+)(S\d+)?$")
-# the noise bench's line where the density never rises to the corner within its sweep
-BELOW_SWEEP = re.compile(r"^noise: corner_khz not measured .* down to (\S+) Hz$")
+# the noise bench's line where the density stays below the corner over its sweep
+BELOW_SWEEP = re.compile(rf"^{re.escape(benches.BELOW_SWEEP_TEXT)} (\S+) Hz$")
 # bias of one finger of each group, as ngspice gives it
 PROBED = ("gm", "vgs", "vds", "vbs", "vdsat")
 

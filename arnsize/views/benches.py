@@ -18,13 +18,15 @@ RESIDUAL_OUT_MV = 1
 AC_START_HZ = 0.1
 AC_STOP_HZ = 100e6
 AC_POINTS = 20
-# The noise sweep starts four decades below AZ1's 1/f corner, since a corner below it would need
-# some ten thousand times AZ1's gate area.
+# The noise sweep starts more than four decades below AZ1's 1/f corner, since the corner falls
+# about as the inverse of the gate area.
 NOISE_START_HZ = 0.1
 NOISE_STOP_HZ = 100e3
 NOISE_POINTS = 20
 WHITE_INDEX = round(NOISE_POINTS * math.log10(NOISE_STOP_HZ / NOISE_START_HZ))
 RIPPLE_OFFSET_V = 2e-3
+# echoed where the density stays below the corner over the whole noise sweep
+BELOW_SWEEP_TEXT = "noise: corner_khz not measured as the density stays below 1.414 times its 100 kHz value down to"
 
 FIGURES = {
     "op": ("supply_current_ua",),
@@ -165,7 +167,7 @@ if upper > 0
   let corner_khz = frequency[lower]*(frequency[upper]/frequency[lower])^rise/1e3
   print corner_khz
 else
-  echo noise: corner_khz not measured as the density stays below 1.414 times its 100 kHz value down to {NOISE_START_HZ:g} Hz
+  echo {BELOW_SWEEP_TEXT} {NOISE_START_HZ:g} Hz
 end
 """,
     "offset": """\

@@ -1,11 +1,14 @@
-"""Deliberate test bugs of the check and of the gate's limit text"""
+"""Deliberate test bugs, each caught by the tests that guard what it breaks"""
 
 import pytest
 
 import planted
 
 REPORT = "tests/test_check_report.py"
+PARTS = "tests/test_predict_parts.py"
+BIAS = "tests/test_bias_ngspice.py::test_bias_nodes_within_5_mv_of_ngspice_at_tt"
 CASES = [
+    # check and gate
     ("check_report_none.patch", [f"{REPORT}::test_report_lists_every_miss",
                                  f"{REPORT}::test_report_prints_none_under_an_empty_list"]),
     ("check_misses_none.patch", [f"{REPORT}::test_misses_are_sorted_and_unique_in_either_order",
@@ -18,18 +21,29 @@ CASES = [
                                     f"{REPORT}::test_lookup_gm_of_either_sign_is_its_magnitude"]),
     ("check_offset_step.patch", ["tests/test_check.py::test_offset_sensitivity_is_per_millivolt_at_any_step"]),
     ("check_corner_below_sweep.patch", ["tests/test_check.py::test_corner_below_the_noise_sweep_stops_as_undecided"]),
+
+    # prediction
+    ("predict_roots_limit.patch", [f"{PARTS}::test_roots_keep_what_lies_below_ten_times_the_ugb",
+                                   f"{PARTS}::test_roots_without_a_crossing_keep_everything_below_10_ghz"]),
+    ("predict_noise_corner_step.patch", [f"{PARTS}::test_noise_corner_of_white_plus_flicker_on_a_coarse_grid"]),
+    ("predict_offset_degeneration.patch", [f"{PARTS}::test_offset_refers_the_degenerated_sink_to_the_input"]),
+    ("predict_noise_fingers.patch", [f"{PARTS}::test_reader_scales_currents_noise_and_capacitance_by_the_fingers"]),
+
+    # bias solve against ngspice
+    ("bias_stack_one_diode.patch", [BIAS]),
+    ("bias_stack_one_finger.patch", [BIAS]),
 ]
 
 
 def test_copy_without_a_patch_passes(tmp_path):
-    tests = [test for _, named in CASES for test in named]
+    tests = sorted({test for _, named in CASES for test in named})
     code, counts = planted.run_tests(planted.copy_with(tmp_path), tests)
-    print(f"unpatched copy: {counts}")
+    print(f"copy without a patch: exit {code}, {counts}")
     assert code == 0 and counts.get("failed", 0) == 0 and counts.get("passed", 0) >= len(tests)
 
 
 @pytest.mark.parametrize("patch, tests", CASES, ids=[name for name, _ in CASES])
 def test_deliberate_bug_fails_its_tests(tmp_path, patch, tests):
     code, counts = planted.run_tests(planted.copy_with(tmp_path, patch), tests)
-    print(f"{patch}: {counts}")
+    print(f"{patch}: exit {code}, {counts}")
     assert code == 1 and counts.get("failed", 0) >= 1 and not counts.get("error")
