@@ -66,8 +66,8 @@ def cmd_size(args):
 
     # the gate before layout, on ngspice runs of the sized schematic
     outcomes = gate.run(sizes, target, folder / "runs", args.jobs, progress=lambda line: print(line, flush=True))
-    verdict = gate.judge(outcomes, target.limits, target.out_of_reach)
-    gate_text = gate.text(outcomes, verdict, predictions)
+    verdict = gate.judge(outcomes, target.limits, target.gate, target.out_of_reach)
+    gate_text = gate.text(outcomes, verdict, target.gate, predictions)
     print("\n" + gate_text, end="")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

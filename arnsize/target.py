@@ -5,14 +5,25 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from arnsize import kit as kit_module
+from arnsize.az1.report import rows as spec_rows
 from arnsize.files import read_mapping
 from arnsize.sizes import GRID_UM
 from arnsize.tables.lookup import MIN_LENGTH_UM
+from arnsize.views.benches import RIPPLE_OFFSET_V
 
 # the designer's choices a role may hold beside its model and finger width
 CHOICES = ("length_um", "current_ua", "gm_id", "density_ua_per_um", "series")
-# figures of the gate before layout that a record may show out of reach
-GATE_FIGURES = ("dc_gain", "unity_gain_bandwidth", "white_noise", "offset_sigma")
+# figures of the gate before layout: the simulated figure each reads, its bound and its unit
+GATE_FIGURES = {
+    "dc_gain": ("ac.dc_gain_db", "min", "dB"),
+    "unity_gain_bandwidth": ("ac.ugb_mhz", "min", "MHz"),
+    "white_noise": ("noise.white_nv", "max", "nV/rtHz"),
+    "offset_sigma": ("offset.sigma_mv", "max", "mV"),
+}
+GATE_SENSES = {**{name: (sense, unit) for name, (_, sense, unit) in GATE_FIGURES.items()}, "headroom": ("min", "mV")}
+# The offset row is judged on the mean plus three sample sigmas of 40 runs, so a sigma of a third
+# of the row fails it in most seeds; at the row over 3.7 few seeds fail.
+OFFSET_SIGMA_RATIO = 3.7
 RECORD_KEYS = ("figure", "corner", "vcm", "best", "record")
 
 
@@ -50,12 +61,49 @@ class OutOfReach:
 
 
 @dataclass(frozen=True)
+class GateFigure:
+    name: str
+    figure: str
+    low: float = None
+    high: float = None
+    unit: str = ""
+
+    def missed(self, value):
+        if not math.isfinite(value):
+            return True
+        return (self.low is not None and value < self.low) or (self.high is not None and value > self.high)
+
+    def no_worse(self, value, best):
+        return value >= best if self.low is not None else value <= best
+
+    @property
+    def limit(self):
+        return f">= {self.low:g}" if self.low is not None else f"<= {self.high:g}"
+
+
+@dataclass(frozen=True)
+class Gate:
+    figures: tuple
+    headroom_mv: float
+
+    @property
+    def headroom_v(self):
+        return self.headroom_mv * 1e-3
+
+    @property
+    def text(self):
+        return ", ".join(f"{figure.name} {figure.limit} {figure.unit}" for figure in self.figures) \
+            + f", headroom >= {self.headroom_mv:g} mV"
+
+
+@dataclass(frozen=True)
 class Target:
     path: Path
     circuit: str
     kit: str
     limits: Path
     roles: tuple
+    gate: Gate = None
     load_pf: float = None
     output_v: float = None
     vcm_v: tuple = ()
@@ -164,6 +212,84 @@ def _out_of_reach(entry, where, corners):
                       best, record.strip())
 
 
+def _gate_value(name, entry, where):
+    """The bound of one gate entry, such as {min: 88, unit: dB}, in the sense and unit the tool reads."""
+    sense, unit = GATE_SENSES[name]
+    where = f"{where}: gate.{name}"
+    if not isinstance(entry, dict):
+        raise TargetError(f"{where} must be a mapping such as {{{sense}: 1, unit: {unit}}}, not {entry!r}")
+    unknown = set(entry) - {sense, "unit"}
+    if unknown:
+        raise TargetError(f"{where} takes {sense} and unit, not {', '.join(sorted(map(str, unknown)))}")
+    if sense not in entry:
+        raise TargetError(f"{where} has no {sense}")
+    if entry.get("unit") != unit:
+        raise TargetError(f"{where} must be in {unit}, not {entry.get('unit')!r}")
+    value = entry[sense]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TargetError(f"{where}: {sense} must be a number, not {value!r}")
+    if value <= 0:
+        raise TargetError(f"{where}: {sense} {value:g} {unit} must be above 0")
+    return float(value)
+
+
+def _asked(name, rows):
+    """The bound that each binding row asks of a gate figure, with its text."""
+    for row in rows:
+        if name == "dc_gain" and row.figure == "ac.dc_gain_db" and row.low is not None:
+            yield row, row.low, f"{row.low:g} dB"
+        elif name == "dc_gain" and row.figure == "ac.ripple_nv" and row.high is not None:
+            gain = 20 * math.log10(RIPPLE_OFFSET_V / (row.high * 1e-9)) if row.high > 0 else math.inf
+            yield row, gain, (f"{gain:.2f} dB, the gain at which a {RIPPLE_OFFSET_V * 1e3:g} mV integrator "
+                              f"offset leaves {row.high:g} nV")
+        elif name == "unity_gain_bandwidth" and row.figure == "ac.ugb_mhz" and row.low is not None:
+            yield row, row.low, f"{row.low:g} MHz"
+        elif name == "white_noise" and row.figure == "noise.white_nv" and row.high is not None:
+            yield row, row.high, f"{row.high:g} nV/rtHz"
+        elif name == "offset_sigma" and row.figure == "offset.vos_mv" and (row.low, row.high) != (None, None):
+            # a zero offset must lie inside the row, and the nearer bound sets the room
+            inside = (row.low is None or row.low < 0) and (row.high is None or row.high > 0)
+            room = min(abs(limit) for limit in (row.low, row.high) if limit is not None) if inside else 0.0
+            yield row, room / OFFSET_SIGMA_RATIO, f"{room / OFFSET_SIGMA_RATIO:.4g} mV, its {room:g} mV " \
+                                                   f"over {OFFSET_SIGMA_RATIO:g}"
+
+
+def _tighter(name, value, bound):
+    if name == "offset_sigma":
+        return value <= bound
+    return value > bound if GATE_SENSES[name][0] == "min" else value < bound
+
+
+def _gate(entry, where, limits):
+    if entry is None:
+        raise TargetError(f"{where}: no gate block")
+    if not isinstance(entry, dict):
+        raise TargetError(f"{where}: gate must be a mapping of figures")
+    names = tuple(GATE_SENSES)
+    unknown = sorted(str(key) for key in set(entry) - set(names))
+    if unknown:
+        raise TargetError(f"{where}: gate has unknown figure {', '.join(unknown)} (it takes {', '.join(names)})")
+    missing = [name for name in names if name not in entry]
+    if missing:
+        raise TargetError(f"{where}: gate has no {', '.join(missing)}")
+    values = {name: _gate_value(name, entry[name], where) for name in names}
+
+    # each figure strictly tighter than every binding row it stands for
+    try:
+        _, rows = spec_rows(limits)
+    except kit_module.KitError as error:
+        raise TargetError(f"{where}: {error}") from None
+    binding = [row for row in rows if not row.stretch]
+    figures = []
+    for name, (figure, sense, unit) in GATE_FIGURES.items():
+        for row, bound, text in _asked(name, binding):
+            if not _tighter(name, values[name], bound):
+                raise TargetError(f"{where}: gate.{name} {values[name]:g} {unit} is not tighter than the "
+                                  f"bound that the {row.name} row asks at {', '.join(row.corners)}: {text}")
+        figures.append(GateFigure(name, figure, unit=unit, **{"low" if sense == "min" else "high": values[name]}))
+    return Gate(tuple(figures), values["headroom"])
+
+
 def load(path):
     path, data = read_mapping(path, "target file", TargetError)
 
@@ -181,6 +307,7 @@ def load(path):
     if not isinstance(roles, dict) or not roles:
         raise TargetError(f"{path}: no roles")
     parsed = tuple(_role(name, entry, f"{path}: roles.{name}") for name, entry in roles.items())
+    gate = _gate(data.get("gate"), path, limits)
 
     # operating conditions, needed by the sizing only
     extra = {}
@@ -212,4 +339,4 @@ def load(path):
             raise TargetError(f"{path}: {error}") from None
         extra["out_of_reach"] = tuple(_out_of_reach(entry, f"{path}: out_of_reach[{index}]", corners)
                                       for index, entry in enumerate(entries))
-    return Target(path, circuit, kit, Path(limits), parsed, **extra)
+    return Target(path, circuit, kit, Path(limits), parsed, gate, **extra)

@@ -8,8 +8,10 @@ document keeps the review's findings together with the state of each: the
 fifteen findings of the first two rounds, findings 16 to 20 of the third
 round, which read the noise model, findings 21 to 25 of the fourth round,
 findings 26 to 32 of the fifth round, which read the linear prediction, the
-search and the layout cells, and findings 33 to 36 of the sixth round, which
-read the output compensation capacitor. A finding is closed only by a named run
+search and the layout cells, findings 33 to 36 of the sixth round, which
+read the output compensation capacitor, and findings 37 to 41 of the seventh
+round, which read the gate in the target file, the Verilog-A model, the
+trnoise source and the duty trend. A finding is closed only by a named run
 whose output is summarised here.
 
 The figures in the failing cases come from the review's own ngspice runs of the
@@ -644,6 +646,74 @@ left out of the sampled choices, no bottom-plate term, and the generator's
 2 um clamp) are all open, because AZ1 has no compensation capacitor and the
 search that would choose it is not built.
 
+Seventh round: the gate in the target, the model, the trnoise source and the duty trend
+---------------------------------------------------------------------------------------
+
+One reviewer read the architecture after the gate's figures moved into each
+target file and the Verilog-A model, the trnoise source and the noise model's
+duty trend were planned, and ran ngspice and OpenVAF trials on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 19 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 37
+     - A model with the poles and zeros below ten times the UGB leaves out
+       the pair's right-half-plane zero near 36 MHz, which alone costs 4.4
+       to 5.1 degrees at ss_hot.
+     - serious
+     - The model carries every pole and zero below 100 times the UGB.
+     - The model check at tt, ss_hot and ff_cold at both levels.
+     - open: the Verilog-A model is not written.
+   * - 38
+     - A trnoise source at the Nyquist step for 1 MHz reads 8 dB low at
+       1 MHz, because ngspice interpolates linearly between its samples.
+     - serious
+     - Both densities in code and docs, NT at most 0.09 over the top
+       frequency, three bands up to the top in CI.
+     - The trnoise check, and the follower run outside CI.
+     - open: the trnoise source is not built.
+   * - 39
+     - A gate checked only against its own row admits gates that sign-off
+       fails: an 80 dB gain gate against the ripple row's 86.02 dB, a sigma
+       of a third of the offset row, a UGB gate equal to its row.
+     - serious
+     - Each gate figure is strictly tighter than every binding row it stands
+       for, the gain also than the ripple row's gain, the sigma at most the
+       offset row over 3.7.
+     - Tests of the target reader, each rule just past and just inside.
+     - closed by tests/test_gate_target.py in the pytest run of 2026-12-23:
+       86.02 dB, 2 MHz, 50 nV/rtHz and 1.0811 mV are refused with exit
+       code 2 against AZ1's limits, and 86.03 dB, 2.001 MHz, 49.99 nV/rtHz
+       and 1.081 mV are read; the gain row binds at 75 dB where the ripple
+       row is loosened to 1000 nV, and a row judged at ss_hot alone binds
+       in either order of the rows.
+   * - 40
+     - The search's capacitor rule kept AZ1's 2.4 MHz, so under a looser
+       gate every simulated candidate would stay uncompensated.
+     - serious
+     - The capacitor rule reads the gate's UGB figure, and a test changes
+       each gate value in a copy of the target and expects every reader to
+       change.
+     - The gate repair's test, and the search's capacitor test under two
+       gates.
+     - open for the search, which is not built. The gate's stop lines,
+       crossing lines and headroom follow each value of a target copy in
+       tests/test_gate.py (pytest run of 2026-12-23).
+   * - 41
+     - The duty study was pointed at phase 2 settling, which acts only
+       through EF and so cannot move the figure with phase 3.
+     - serious
+     - The attempts aim at terms that survive phase 3.
+     - The duty issue's three recorded attempts.
+     - open: no attempt is recorded yet.
+
 Runs made so far
 ----------------
 
@@ -908,6 +978,14 @@ draw did not record the lines: check_gm_scaling and check_lookup_scaling
 (the offset sum of stub points with a degeneration factor of 3 against a
 hand sum of 2.1213 mV sigma) and predict_noise_fingers (every current, noise
 density and capacitance of a group scaled by its finger count).
+
+The gate block of the target file came with three planted patches of its
+own, run the same way: gate_not_strict (a gate figure may equal its row),
+gate_offset_ratio_three (the sigma may reach a third of the offset row) and
+gate_headroom_fixed (headroom judged against a fixed 50 mV). The reader's
+just-past cases in tests/test_gate_target.py catch the first two, and the
+headroom case of the test that changes each gate value in a copy of the target
+(tests/test_gate.py) catches the third.
 
 The offset-sensitivity mutant of the first draw is equivalent in the product.
 The check divides the input's move by the gate source's step in mV, and at the

@@ -70,10 +70,12 @@ with one gate.
 The target file
 ---------------
 
-The target names the limits file, the load, the output level, the input levels
-and the crossings, and gives each device role its model, finger width, length
-and one of current, gm/ID or current density. No limit is written in the
-target.
+The target names the limits file, the load, the output level, the input levels,
+the crossings and its own gate before layout, and gives each device role its
+model, finger width, length and one of current, gm/ID or current density. No
+row of the specification is repeated in the target. Its gate block holds the
+figures that the simulated schematic must meet before layout, each tighter
+than the rows that it stands for (section The gate before layout).
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +112,8 @@ target.
      - one finger of 1 um
 
 A target that is garbled, names a missing limits file or a kit that is not on
-this machine, misses a choice, or asks for currents that are not whole numbers
-of the reference stops the tool with a message and exit code 2.
+this machine, misses a choice or its gate, or asks for currents that are not
+whole numbers of the reference stops the tool with a message and exit code 2.
 
 Bench conditions
 ----------------
@@ -292,8 +294,61 @@ a degeneration role. The lower finger of a series stack sits in triode by
 design and is printed as a stack, without a judgement. It then prints the
 gate figures of every run, each beside the prediction at the corners.
 
+The gate's figures and headroom belong to the target, not to the tool. The
+target names them in its ``gate`` block, each as a bound and its unit, and
+targets/az1.yaml holds AZ1's:
+
+.. code-block:: yaml
+
+   gate:
+     dc_gain: {min: 88, unit: dB}
+     unity_gain_bandwidth: {min: 2.4, unit: MHz}
+     white_noise: {max: 45, unit: nV/rtHz}
+     offset_sigma: {max: 1.0, unit: mV}
+     headroom: {min: 50, unit: mV}
+
+The tool prints the gate that it read at the head of the gate's report, and
+the stop lines, the crossing lines and the headroom table's marks all take
+their bounds from it. Every figure must be strictly tighter than each binding
+row of the limits file that it stands for, at every corner where that row is
+judged, because extraction only moves the figures one way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate figure
+     - Must be
+     - For AZ1's limits
+   * - ``dc_gain``
+     - above the gain row, and above 20 log10 of the 2 mV integrator offset
+       over the ripple row's limit
+     - above 86.02 dB (the ripple row's 100 nV binds)
+   * - ``unity_gain_bandwidth``
+     - above the UGB row
+     - above 2 MHz
+   * - ``white_noise``
+     - below the noise row
+     - below 50 nV/rtHz
+   * - ``offset_sigma``
+     - at most the offset row's room over 3.7, the room being the distance
+       from zero to the row's nearer bound
+     - at most 1.081 mV
+   * - ``headroom``
+     - above 0 mV
+     - 
+
+The offset row is judged on the mean plus three sample sigmas of 40 runs, so
+a sigma of a third of the row fails it in most seeds, and the ratio 3.7
+leaves room for the spread of 40 samples. Stretch rows do not bind the gate.
+A target without a gate block, with a figure missing or unknown, with a bound
+in another sense or unit, with a value that is not a positive number, or with
+a figure that is not tighter than its rows stops the tool with exit code 2 and
+a message that names the key (tests/test_gate_target.py holds each rule just
+past and just inside).
+
 The tool stops before layout, writes no sizes and exits with code 1 when any
-of these holds at a corner (tt, ss_hot or ff_cold) at vcm 0.3 or 1.0 V:
+of these holds at a corner (tt, ss_hot or ff_cold) at vcm 0.3 or 1.0 V. The
+bounds in brackets are AZ1's.
 
 .. list-table::
    :header-rows: 1
@@ -301,17 +356,18 @@ of these holds at a corner (tt, ss_hot or ff_cold) at vcm 0.3 or 1.0 V:
    * - Stop
      - Rule
    * - headroom
-     - a saturated device less than 50 mV above its saturation voltage, or a
-       degeneration device out of triode
+     - a saturated device less than the gate's headroom (50 mV) above its
+       saturation voltage, or a degeneration device out of triode
    * - DC gain
-     - below 88 dB
-   * - UGB into 2 pF
-     - below 2.4 MHz
+     - below the gate's ``dc_gain`` (88 dB)
+   * - UGB into the load
+     - below the gate's ``unity_gain_bandwidth`` (2.4 MHz)
    * - white noise at 100 kHz
-     - above 45 nV/rtHz
+     - above the gate's ``white_noise`` (45 nV/rtHz)
    * - offset sigma
-     - above 1.0 mV, from the offset sensitivities and the kit's threshold
-       spread, as in the prediction check
+     - above the gate's ``offset_sigma`` (1.0 mV), from the offset
+       sensitivities and the kit's threshold spread, as in the prediction
+       check
    * - binding row
      - any binding row of the specification missed on the schematic
    * - void run

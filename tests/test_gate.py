@@ -20,7 +20,9 @@ LIMITS = ROOT / "signoff" / "az1.limits.toml"
 LOG = ROOT / "tests" / "fixtures" / "check" / "ngspice_tt_vcm0.3.txt"
 CORNERS = (("tt", "tt", 27.0, 1.8), ("ss_hot", "ss", 125.0, 1.62), ("ff_cold", "ff", -40.0, 1.98))
 # the committed AZ1's bench conditions, read from its sizes file and target
-AZ1 = benches.conditions_of(sizes.load(COMMITTED), target.load(ROOT / "targets" / "az1.yaml"))
+AZ1_TARGET = target.load(ROOT / "targets" / "az1.yaml")
+AZ1 = benches.conditions_of(sizes.load(COMMITTED), AZ1_TARGET)
+GATE = AZ1_TARGET.gate
 NOISE_RECORD = OutOfReach("white_noise", "ss_hot", 1.0, 45.69, "Sizing AZ1, section Gate attempts")
 
 
@@ -55,8 +57,8 @@ def at(runs, corner, vcm):
 
 
 def judge(runs, records=()):
-    verdict = gate.judge(runs, LIMITS, records)
-    print(gate.text(runs, verdict))
+    verdict = gate.judge(runs, LIMITS, GATE, records)
+    print(gate.text(runs, verdict, GATE))
     return verdict
 
 
@@ -79,7 +81,7 @@ def test_committed_run_passes_the_gate():
 
 
 def test_gate_figures_match_the_target_reader():
-    assert tuple(figure.name for figure in gate.FIGURES) == GATE_FIGURES
+    assert tuple(figure.name for figure in GATE.figures) == tuple(GATE_FIGURES)
 
 
 # a case just past each gate figure, in both directions
@@ -94,7 +96,7 @@ def test_just_past_each_gate_figure(figure, value, stops):
     runs = corner_runs()
     at(runs, "ss_hot", 0.3).figures[figure] = value
     verdict = judge(runs)
-    name = next(item.name for item in gate.FIGURES if item.figure == figure)
+    name = next(item.name for item in GATE.figures if item.figure == figure)
     assert verdict.passed is not stops
     assert any(f"ss_hot vcm 0.30: gate {name} " in line for line in verdict.stops) is stops
 
@@ -104,8 +106,8 @@ def test_predicted_88_simulated_85_5_stops():
     at(runs, "ss_hot", 0.3).figures["ac.dc_gain_db"] = 85.5
     predictions = {(item.level.corner, item.level.vcm): SimpleNamespace(figures={"ac.dc_gain_db": 88.0})
                    for item in runs}
-    verdict = gate.judge(runs, LIMITS)
-    report = gate.text(runs, verdict, predictions)
+    verdict = gate.judge(runs, LIMITS, GATE)
+    report = gate.text(runs, verdict, GATE, predictions)
     print(report)
     assert not verdict.passed
     assert "85.5 (88)" in report
@@ -141,7 +143,7 @@ def test_saturated_role_takes_its_worse_side_in_either_order(first, second):
     entry = gate.headroom(points)["sink"]
     assert entry.value == pytest.approx(0.040)
     assert entry.device == ("MSB1" if second < first else "MSA1")
-    assert entry.missed
+    assert entry.missed(GATE.headroom_v)
 
 
 @pytest.mark.parametrize("first, second", [(0.10, 0.05), (0.05, 0.10)])
@@ -151,7 +153,7 @@ def test_degeneration_takes_its_shallower_side_in_either_order(first, second):
     entry = gate.headroom(points)["degeneration"]
     assert entry.value == pytest.approx(-0.10)
     assert entry.device == ("MDA1" if first > second else "MDB1")
-    assert not entry.missed
+    assert not entry.missed(GATE.headroom_v)
 
 
 def test_pmos_headroom_uses_magnitudes():
@@ -163,7 +165,7 @@ def test_lower_finger_of_a_stack_is_listed_not_judged():
     assert gate.role_of("xmnn1s1") == ("bias_ncas_diode", gate.SATURATED)
     assert gate.role_of("xmnn1s2") == ("bias_ncas_stack", gate.STACK)
     entry = gate.headroom({"xmnn1s2": {"vds": 0.01, "vdsat": 0.2}})["bias_ncas_stack"]
-    assert not entry.missed
+    assert not entry.missed(GATE.headroom_v)
 
 
 @pytest.mark.parametrize("name", ["xmzz1", "vmpag", "xmpa"])
@@ -290,7 +292,7 @@ def test_figure_absent_from_a_clean_run_stops():
 
 
 def test_no_corner_run_stops():
-    assert not gate.judge([], LIMITS).passed
+    assert not gate.judge([], LIMITS, GATE).passed
 
 
 # crossings are listed, never stopping
@@ -369,7 +371,7 @@ def test_record_list_must_be_a_list(monkeypatch, tmp_path):
 
 
 def test_figure_sense():
-    gain, noise = gate.FIGURES[0], gate.FIGURES[2]
+    gain, noise = GATE.figures[0], GATE.figures[2]
     assert gain.missed(87.9) and not gain.missed(88.0) and gain.missed(math.nan)
     assert noise.missed(45.1) and not noise.missed(45.0) and noise.missed(math.inf)
     assert gain.no_worse(86.0, 85.0) and not gain.no_worse(84.0, 85.0)
@@ -411,6 +413,8 @@ def test_size_writes_sizes_only_past_the_gate(monkeypatch, capsys, tmp_path, noi
     written = tmp_path / "out" / "az1.sizes.yaml"
     assert written.exists() is (code == 0)
     assert ("gate: STOPPED" in report.read_text()) is (code == 1)
+    assert "gate of the target: dc_gain >= 88 dB, unity_gain_bandwidth >= 2.4 MHz, white_noise <= 45 nV/rtHz, " \
+           "offset_sigma <= 1 mV, headroom >= 50 mV" in report.read_text().splitlines()
     if code == 0:
         assert written.read_text() == COMMITTED.read_text()
     else:
@@ -419,7 +423,7 @@ def test_size_writes_sizes_only_past_the_gate(monkeypatch, capsys, tmp_path, noi
 
 def test_headroom_table_orders_roles_and_marks_misses():
     log = set_line(LOG.read_text(), "probe_xmsa1_vds", "7.0e-02")
-    report = gate.text(corner_runs(log), judge(corner_runs(log)))
+    report = gate.text(corner_runs(log), judge(corner_runs(log)), GATE)
     lines = report.splitlines()
     roles = [line.split()[0] for line in lines[lines.index("corners, vcm 0.3 V") + 2:] if line.strip()][:4]
     assert roles == ["tail", "input_pair", "sink", "degeneration"]
@@ -429,18 +433,18 @@ def test_headroom_table_orders_roles_and_marks_misses():
 # limit text in the report
 
 def test_limit_text_of_a_lower_and_an_upper_limit():
-    lower = gate.Figure("dc_gain", "ac.dc_gain_db", low=88.0, unit="dB")
-    upper = gate.Figure("white_noise", "noise.white_nv", high=45.0, unit="nV/rtHz")
+    lower = target.GateFigure("dc_gain", "ac.dc_gain_db", low=88.0, unit="dB")
+    upper = target.GateFigure("white_noise", "noise.white_nv", high=45.0, unit="nV/rtHz")
     print(f"lower {lower.limit!r}, upper {upper.limit!r}")
     assert lower.limit == ">= 88" and upper.limit == "<= 45"
-    assert gate.Figure("unity_gain_bandwidth", "ac.ugb_mhz", low=2.4, unit="MHz").limit == ">= 2.4"
+    assert target.GateFigure("unity_gain_bandwidth", "ac.ugb_mhz", low=2.4, unit="MHz").limit == ">= 2.4"
 
 
 def test_report_prints_each_gate_limit_in_its_header_and_stop_lines():
     runs = corner_runs()
     at(runs, "ss_hot", 0.3).figures["ac.dc_gain_db"] = 87.5
     at(runs, "ff_cold", 1.0).figures["noise.white_nv"] = 45.5
-    report = gate.text(runs, gate.judge(runs, LIMITS))
+    report = gate.text(runs, gate.judge(runs, LIMITS, GATE), GATE)
     print(report)
     lines = report.splitlines()
     header = next(line for line in lines if line.startswith("Simulated figures"))
@@ -458,7 +462,71 @@ def test_crossing_miss_prints_its_limit():
                                    crossing=True, figures=dict(runs[0].figures))
     crossing.figures["ac.ugb_mhz"] = 2.3
     runs.append(crossing)
-    verdict = gate.judge(runs, LIMITS)
+    verdict = gate.judge(runs, LIMITS, GATE)
     print(verdict.crossing_misses)
     assert verdict.passed
     assert "fs_hot_low vcm 0.30: gate unity_gain_bandwidth 2.3 MHz, limit >= 2.4" in verdict.crossing_misses
+
+
+# every figure of the gate comes from the target
+
+GATE_LINES = {
+    "dc_gain": ("  dc_gain: {min: 88, unit: dB}", "min", "dB", "ac.dc_gain_db"),
+    "unity_gain_bandwidth": ("  unity_gain_bandwidth: {min: 2.4, unit: MHz}", "min", "MHz", "ac.ugb_mhz"),
+    "white_noise": ("  white_noise: {max: 45, unit: nV/rtHz}", "max", "nV/rtHz", "noise.white_nv"),
+    "offset_sigma": ("  offset_sigma: {max: 1.0, unit: mV}", "max", "mV", "offset.sigma_mv"),
+    "headroom": ("  headroom: {min: 50, unit: mV}", "min", "mV", None),
+}
+
+
+def gate_with(tmp_path, name, value):
+    """The gate of a copy of AZ1's target with one value changed."""
+    line, sense, unit, _ = GATE_LINES[name]
+    text = (ROOT / "targets" / "az1.yaml").read_text().replace("limits: signoff/", f"limits: {ROOT}/signoff/")
+    assert line in text
+    path = tmp_path / f"{name}.yaml"
+    path.write_text(text.replace(line, f"  {name}: {{{sense}: {value}, unit: {unit}}}"))
+    return target.load(path).gate
+
+
+# the committed tt run gives 94.989 dB, 3.7834 MHz, 34.657 nV/rtHz, 0.6473 mV and 85.95 mV on the sink
+@pytest.mark.parametrize("name, past, inside", [
+    ("dc_gain", 94.99, 94.98), ("unity_gain_bandwidth", 3.784, 3.783), ("white_noise", 34.65, 34.66),
+    ("offset_sigma", 0.647, 0.648), ("headroom", 86.0, 85.9),
+])
+def test_verdict_follows_each_gate_value_of_the_target(tmp_path, name, past, inside):
+    runs = corner_runs()
+    crossing = dataclasses.replace(runs[0], level=check.Level("fs_hot_low", "fs", 125.0, 1.62, 0.3), crossing=True)
+    runs.append(crossing)
+    assert gate.judge(runs, LIMITS, gate_with(tmp_path, name, inside)).passed
+    rules = gate_with(tmp_path, name, past)
+    verdict = gate.judge(runs, LIMITS, rules)
+    report = gate.text(runs, verdict, rules)
+    print(report)
+    assert not verdict.passed
+    assert f"gate of the target: {rules.text}" in report.splitlines()
+    if name == "headroom":
+        assert any(f"headroom: sink (MSA1) has 86 mV, below {past:g} mV" in line for line in verdict.stops)
+        assert any(f"fs_hot_low vcm 0.30: headroom: sink (MSA1) has 86 mV, below {past:g} mV" in line
+                   for line in verdict.crossing_misses)
+        assert any(line.startswith("sink") and line.split()[1] == "86*" for line in report.splitlines())
+        return
+    figure = next(item for item in rules.figures if item.name == name)
+    assert all(item.figures[figure.figure] == runs[0].figures[figure.figure] for item in runs)
+    assert any(f"tt vcm 0.30: gate {name} " in line and f"limit {figure.limit}" in line for line in verdict.stops)
+    assert f"fs_hot_low vcm 0.30: gate {name} {runs[0].figures[figure.figure]:.4g} {figure.unit}, " \
+           f"limit {figure.limit}" in verdict.crossing_misses
+
+
+def test_another_targets_gate_passes_what_its_rows_allow(tmp_path):
+    # a gain of 87 dB at ss_hot stops AZ1's gate and passes the 86.5 dB of the other case
+    other = (ROOT / "tests" / "cases" / "conditions" / "other.yaml").read_text()
+    path = tmp_path / "other.yaml"
+    path.write_text(other.replace("limits: signoff/", f"limits: {ROOT}/signoff/"))
+    rules = target.load(path).gate
+    runs = corner_runs()
+    at(runs, "ss_hot", 0.3).figures["ac.dc_gain_db"] = 87.0
+    verdict = gate.judge(runs, LIMITS, rules)
+    print(gate.text(runs, verdict, rules))
+    assert verdict.passed
+    assert any("ss_hot vcm 0.30: gate dc_gain 87 dB, limit >= 88" in line for line in judge(runs).stops)

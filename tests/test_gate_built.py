@@ -24,6 +24,9 @@ FS_PAIR_MISS = ("the input pair is left near 2 mV above saturation at fs, 1.62 V
                 "(gate runs of the committed sizing); listed in signoff/pending")
 
 
+GATE = target.load(ROOT / "targets" / "az1.yaml").gate
+
+
 def levels():
     loaded = target.load(ROOT / "targets" / "az1.yaml")
     wanted = {"tt": 0.3, "ss_hot": 0.3, **{name: 0.3 for name in HOT + REFERENCE_HIGH}}
@@ -51,7 +54,7 @@ def runs(tmp_path_factory):
         found = dict(pool.map(work, levels().values()))
     for name, item in found.items():
         assert not item.void, f"{name}: {item.void}"
-    print("\n".join(gate.headroom_table(list(found.values()), "headroom in mV, vcm 0.3 V")))
+    print("\n".join(gate.headroom_table(list(found.values()), "headroom in mV, vcm 0.3 V", GATE.headroom_v)))
     return found
 
 
@@ -78,7 +81,7 @@ def test_headroom_against_prediction_at_tt(runs, role):
                                   pytest.param("fs_hot_low", marks=pytest.mark.xfail(strict=True,
                                                                                      reason=FS_PAIR_MISS))])
 def test_headroom_at_the_hot_levels(runs, name):
-    missed = [entry.text for entry in judged(runs[name]).values() if entry.missed]
+    missed = [entry.text(GATE.headroom_v) for entry in judged(runs[name]).values() if entry.missed(GATE.headroom_v)]
     print(f"{name}: " + ("; ".join(missed) or "every saturated device above 50 mV, every degeneration in triode"))
     assert not missed
 
@@ -95,7 +98,7 @@ def test_pair_saturated_at_the_hot_crossings(runs, name):
               f"source-drain {abs(point['vds']):.3f} V, saturation voltage {abs(point['vdsat']):.3f} V")
     entry = runs[name].headroom["input_pair"]
     print(f"{name}: input pair {entry.device}, vds - vdsat {entry.value * 1e3:.0f} mV")
-    assert entry.value >= gate.HEADROOM_V
+    assert entry.value >= GATE.headroom_v
 
 
 # finding 9: the reference 20 percent high at ss and ff, 27 C, 1.8 V

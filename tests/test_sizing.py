@@ -55,9 +55,14 @@ def test_target_names_every_choice(monkeypatch):
 
 
 def test_target_repeats_no_limit(monkeypatch):
+    # the gate's own figures are the target's; no row of the specification stands anywhere else
     text = (ROOT / "targets" / "az1.yaml").read_text()
+    head, gate_block = text.split("\ngate:\n")
+    rest = head + gate_block[gate_block.index("\n\n"):]
+    print(rest)
+    assert "  dc_gain: {min: 88, unit: dB}" in gate_block
     for word in ("min", "max", "limit:", "dB", "MOhm", "nV"):
-        assert word not in text.replace("limits:", ""), word
+        assert word not in rest.replace("limits:", ""), word
 
 
 # sizes files

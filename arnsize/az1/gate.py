@@ -1,6 +1,5 @@
 """AZ1 gate before layout"""
 
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -10,41 +9,10 @@ from types import SimpleNamespace
 from arnsize import kit as kit_module
 from arnsize.az1 import check, circuit, report
 from arnsize.az1.check import CheckError
-from arnsize.target import GATE_FIGURES
 from arnsize.views import benches
 
-HEADROOM_V = 0.050
 SATURATED, TRIODE, STACK = "saturated", "triode", "stack"
 
-
-@dataclass(frozen=True)
-class Figure:
-    name: str
-    figure: str
-    low: float = None
-    high: float = None
-    unit: str = ""
-
-    def missed(self, value):
-        if not math.isfinite(value):
-            return True
-        return (self.low is not None and value < self.low) or (self.high is not None and value > self.high)
-
-    def no_worse(self, value, best):
-        return value >= best if self.low is not None else value <= best
-
-    @property
-    def limit(self):
-        return f">= {self.low:g}" if self.low is not None else f"<= {self.high:g}"
-
-
-FIGURES = (
-    Figure("dc_gain", "ac.dc_gain_db", low=88.0, unit="dB"),
-    Figure("unity_gain_bandwidth", "ac.ugb_mhz", low=2.4, unit="MHz"),
-    Figure("white_noise", "noise.white_nv", high=45.0, unit="nV/rtHz"),
-    Figure("offset_sigma", "offset.sigma_mv", high=1.0, unit="mV"),
-)
-assert tuple(figure.name for figure in FIGURES) == GATE_FIGURES
 
 # Role of each group in the headroom table. A series stack's top finger is its diode, and the
 # fingers below it sit in triode by design, so they are printed as a stack and not judged.
@@ -76,19 +44,18 @@ class Headroom:
     device: str
     value: float
 
-    @property
-    def missed(self):
+    def missed(self, least_v):
+        """A saturated device below the gate's headroom, or a degeneration device out of triode."""
         if self.kind == SATURATED:
-            return not self.value >= HEADROOM_V
+            return not self.value >= least_v
         if self.kind == TRIODE:
             return not self.value < 0
         return False
 
-    @property
-    def text(self):
+    def text(self, least_v):
         if self.kind == TRIODE:
             return f"{self.role} ({self.device}) is not in triode: {self.value * 1e3:+.0f} mV"
-        return f"{self.role} ({self.device}) has {self.value * 1e3:.0f} mV, below {HEADROOM_V * 1e3:g} mV"
+        return f"{self.role} ({self.device}) has {self.value * 1e3:.0f} mV, below {least_v * 1e3:g} mV"
 
 
 def role_of(name):
@@ -217,9 +184,11 @@ def binding_rows(limits):
     return [row for row in spec if not row.stretch]
 
 
-def judge(outcomes, limits, records=()):
-    """Stops at the three corners, the one recorded figure out of reach, and the crossings' misses."""
+def judge(outcomes, limits, rules, records=()):
+    """Stops at the three corners, the one recorded figure out of reach, and the crossings' misses, against the
+    target's gate (rules)."""
     verdict = Verdict()
+    least = rules.headroom_v
     corners = [item for item in outcomes if not item.crossing]
     if not corners:
         verdict.stops.append("no corner was simulated")
@@ -230,7 +199,8 @@ def judge(outcomes, limits, records=()):
         where = f"{item.level.label}"
         if item.void:
             verdict.stops.append(f"{where}: void run: {item.void}")
-        verdict.stops += [f"{where}: headroom: {entry.text}" for entry in item.headroom.values() if entry.missed]
+        verdict.stops += [f"{where}: headroom: {entry.text(least)}" for entry in item.headroom.values()
+                          if entry.missed(least)]
     void = any(item.void for item in corners)
 
     # binding rows of the specification on the schematic
@@ -256,12 +226,12 @@ def judge(outcomes, limits, records=()):
     for item in corners:
         if item.void:
             continue
-        for figure in FIGURES:
+        for figure in rules.figures:
             if figure.figure not in item.figures:
                 verdict.stops.append(f"{item.level.label}: no simulated {figure.figure}")
             elif figure.missed(item.figures[figure.figure]):
                 misses.append((figure, item.level, item.figures[figure.figure]))
-    headroom_missed = any(entry.missed for item in corners for entry in item.headroom.values())
+    headroom_missed = any(entry.missed(least) for item in corners for entry in item.headroom.values())
     for figure, level, value in misses:
         where = f"{level.label}: gate {figure.name} {value:.4g} {figure.unit}, limit {figure.limit}"
         record = next((entry for entry in records if (entry.figure, entry.corner, entry.vcm)
@@ -288,9 +258,9 @@ def judge(outcomes, limits, records=()):
         where = f"{item.level.label}{reference_label(item.level)}"
         if item.void:
             verdict.crossing_misses.append(f"{where}: void run: {item.void}")
-        verdict.crossing_misses += [f"{where}: headroom: {entry.text}" for entry in item.headroom.values()
-                                    if entry.missed]
-        for figure in FIGURES:
+        verdict.crossing_misses += [f"{where}: headroom: {entry.text(least)}" for entry in item.headroom.values()
+                                    if entry.missed(least)]
+        for figure in rules.figures:
             if figure.figure in item.figures and figure.missed(item.figures[figure.figure]):
                 verdict.crossing_misses.append(f"{where}: gate {figure.name} {item.figures[figure.figure]:.4g} "
                                                f"{figure.unit}, limit {figure.limit}")
@@ -306,7 +276,7 @@ def judge(outcomes, limits, records=()):
 
 # report
 
-def headroom_table(outcomes, title):
+def headroom_table(outcomes, title, least_v):
     order = [name for role, _, _ in ROLES for name in (role, role.replace("_diode", "_stack"))]
     roles = sorted({role for item in outcomes for role in item.headroom}, key=order.index)
     labels = [item.level.corner for item in outcomes]
@@ -316,31 +286,32 @@ def headroom_table(outcomes, title):
         cells = []
         for item in outcomes:
             entry = item.headroom.get(role)
-            cells.append("-" if entry is None else f"{entry.value * 1e3:.0f}{'*' if entry.missed else ''}")
+            cells.append("-" if entry is None else f"{entry.value * 1e3:.0f}{'*' if entry.missed(least_v) else ''}")
         out.append(f"{role:<22}" + "".join(f"{cell:>{width}}" for cell in cells))
     return out
 
 
-def text(outcomes, verdict, predictions=None):
+def text(outcomes, verdict, rules, predictions=None):
     predictions = predictions or {}
-    out = ["Gate before layout: ngspice on the sized schematic", "",
+    least = rules.headroom_v
+    out = ["Gate before layout: ngspice on the sized schematic", f"gate of the target: {rules.text}", "",
            f"Headroom by role, drain-source minus saturation voltage in mV; a saturated device needs "
-           f"{HEADROOM_V * 1e3:g} mV, a degeneration device must be negative (triode), a stack's lower "
+           f"{rules.headroom_mv:g} mV, a degeneration device must be negative (triode), a stack's lower "
            f"fingers are not judged, * marks a miss"]
     corners = [item for item in outcomes if not item.crossing]
     crossings = [item for item in outcomes if item.crossing]
     for vcm in sorted({item.level.vcm for item in outcomes}):
         out += [""] + headroom_table([item for item in corners if item.level.vcm == vcm],
-                                      f"corners, vcm {vcm:g} V")
+                                      f"corners, vcm {vcm:g} V", least)
         if crossings:
             out += [""] + headroom_table([item for item in crossings if item.level.vcm == vcm],
-                                          f"crossings, vcm {vcm:g} V")
+                                          f"crossings, vcm {vcm:g} V", least)
 
     # figures, simulated beside predicted
     names = ("op.supply_current_ua", "ac.dc_gain_db", "ac.ugb_mhz", "ac.phase_margin_deg", "noise.white_nv",
              "offset.sigma_mv")
     out += ["", "Simulated figures (predicted in brackets); gate: " + ", ".join(
-        f"{figure.name} {figure.limit} {figure.unit}" for figure in FIGURES),
+        f"{figure.name} {figure.limit} {figure.unit}" for figure in rules.figures),
             f"{'level':<36}" + "".join(f"{name.split('.')[1]:>20}" for name in names)]
     for item in outcomes:
         label = f"{item.level.label}{reference_label(item.level)}"

@@ -8,6 +8,14 @@ load_pf: 5.0
 output_v: 0.8
 vcm_v: [0.3, 1.0]
 
+# a gate of its own, each figure just inside the binding rows of AZ1's limits
+gate:
+  dc_gain: {min: 86.5, unit: dB}
+  unity_gain_bandwidth: {min: 2.05, unit: MHz}
+  white_noise: {max: 49, unit: nV/rtHz}
+  offset_sigma: {max: 1.08, unit: mV}
+  headroom: {min: 40, unit: mV}
+
 # Every nfet sink finger and every bias branch carries the reference current,
 # so the sinks, the tail and the bias copies are whole numbers of unit devices.
 reference_ua: 0.2

@@ -8,6 +8,15 @@ load_pf: 2.0
 output_v: 0.9
 vcm_v: [0.3, 1.0]
 
+# gate before layout, simulated on the schematic at every corner and input level; each figure is
+# strictly tighter than the binding rows it stands for, and headroom is kept by every saturated device
+gate:
+  dc_gain: {min: 88, unit: dB}
+  unity_gain_bandwidth: {min: 2.4, unit: MHz}
+  white_noise: {max: 45, unit: nV/rtHz}
+  offset_sigma: {max: 1.0, unit: mV}
+  headroom: {min: 50, unit: mV}
+
 # Every nfet sink finger and every bias branch carries the reference current,
 # so the sinks, the tail and the bias copies are whole numbers of unit devices.
 reference_ua: 0.4
