@@ -76,6 +76,9 @@ def cmd_size(args):
     if not verdict.passed:
         print(f"arnsize size: the gate stopped {target.circuit} before layout, so no sizes were written to "
               f"{args.out}", file=sys.stderr)
+        for line in verdict.stops:
+            if "void run in" in line or "void crossing run in" in line:
+                print(f"arnsize size: {line}", file=sys.stderr)
         return 1
 
     out = Path(args.out)

@@ -922,12 +922,17 @@ stays in the tests as a listed miss (strict xfail).
 Mutation draws
 --------------
 
-Two random draws of single-line mutants were run against pytest and
+Three random draws of single-line mutants were run against pytest and
 ``make check``: the second review's (seed 20261223, 16 mutants of the
 prediction, the check, the report, the table lookup and the target reader)
-caught 13, and a later review's (seed 20261224, 16 mutants of the linear
+caught 13, a later review's (seed 20261224, 16 mutants of the linear
 circuit, the gate, the prediction, the check and the noise model) caught 12 by
-pytest and 13 with ``make check``. Each survivor is now a patch under
+pytest and 13 with ``make check``, and the fourth draw (seed 20261226, 16
+mutants weighted by line count over the bias solve, the linear circuit, the
+prediction, the gate, the check, the lookup, the splines, the layout check,
+the cell layout, the cells and the noise model's model and bounds) was caught
+12 times by pytest, 5 of them by an assertion on a value and 7 only by an
+exception, while the check caught nothing that pytest missed. Each survivor is now a patch under
 tests/mutants/ that a test applies to a copy of the package (tests/planted.py)
 and runs the tests that guard it on, and each such run must fail. The copy
 without a patch must pass the same tests. A draw's line that no longer exists is
@@ -970,6 +975,48 @@ planted as the same fault on today's code.
      - check_misses_none
      - the miss lists of lines in both orders and of none, and the verdict
        (tests/test_check_report.py)
+   * - 4, a bias stack's lower finger takes the net below it as its drain
+       (``sources[step - 1]``)
+     - bias_stack_lower_source
+     - every bias node within 5 mV of ngspice at tt, vcm 0.3 V for the test
+       case with a three-finger NMOS cascode bias stack
+       (tests/test_bias_ngspice.py): ncas 2.6 mV and fp 1.2 mV from ngspice
+       for the committed code, ncas 0.9457 V and fp 0.3144 V against
+       ngspice's 0.9969 and 0.3576 V under the patch, in the test's runs of
+       2026-12-23
+   * - 4, the spline basis stacked along axis 1 instead of the last axis
+     - spline_basis_axis
+     - the four cubic B-splines and their slopes at the middle of uniform
+       knots (1/48, 23/48, 23/48, 1/48 and -1/8, -5/8, 5/8, 1/8) for a
+       scalar, a row and a grid of points (tests/test_spline.py)
+   * - 4, exception only: the missing table's error
+     - lookup_missing_path
+     - the error names the table's file (tests/test_tables_units.py)
+   * - 4, exception only: the set of arrays a table must hold
+     - lookup_missing_noise
+     - a table lacking any one array is refused with a TableError that names
+       it (tests/test_tables_units.py)
+   * - 4, exception only: the pbias diode's current
+     - bias_pbias_unit
+     - the pbias diode is a tail finger that carries the reference current
+       within 1 ppm at every condition (tests/test_bias_solve.py)
+   * - 4, exception only: the finiteness check of the node rows
+     - linear_rows_finite_negated
+     - finite rows are returned at their values worked out from the circuit,
+       and rows that overflow raise (tests/test_linear.py)
+   * - 4, exception only: the layout check's well and substrate nets
+     - layout_check_bodies
+     - the built pair's n-well is tied to tail and its substrate to vss, and
+       the cascodes without their p-taps are refused although their n-taps
+       stay (tests/test_layout_check.py)
+   * - 4, exception only: a crossing level's name and process
+     - gate_crossing_swapped
+     - every crossing level of the target carries its own name, process,
+       temperature, supply and reference factor (tests/test_gate.py)
+   * - 4, exception only: the fast path's return of the rows solved together
+     - linear_rows_always_direct
+     - AZ1's six circuits keep their own sweep and rows, with direct solves
+       only at the check points (tests/test_linear.py)
 
 The four mutants of the first draw that only ``arnsize check`` caught are
 planted too, each as the nearest single-line change on today's code, since the
@@ -978,6 +1025,26 @@ draw did not record the lines: check_gm_scaling and check_lookup_scaling
 (the offset sum of stub points with a degeneration factor of 3 against a
 hand sum of 2.1213 mV sigma) and predict_noise_fingers (every current, noise
 density and capacitance of a group scaled by its finger count).
+
+The fourth draw's record gives the two survivors' lines and changes, and for
+the seven lines caught only by an exception what each line produces, not the
+changed text. Each of those seven is planted as the single-line change at
+that line that no value test of the time saw (the patch header says what a
+user would see). Two further mutants of that draw, in the cell layout (every
+nfet column started at x minus its gap, and the ring's half width doubled in
+the placement), still give cells that are clean in DRC, and they change the
+committed layout scripts, so sign-off's rebuilt check catches them and no
+project test repeats that check.
+
+The same draw built the gate's crossing levels with name and process swapped,
+so that every crossing run was void, and ``arnsize size`` listed each as a
+crossing miss, wrote the sizes and exited 0. A crossing run that cannot be
+judged now stops the tool with exit code 1 and names the run's folder, and a
+crossing that ran and missed stays a listed miss. tests/test_gate.py holds
+both on two stored run folders under tests/fixtures/gate (the swapped level,
+where ngspice exits 1, and fs, 1.62 V, 125 C at vcm 0.3 V, which misses), and
+on copies of the second log with a figure missing, a figure unreadable, the
+servo's residual out of range and the log garbled.
 
 The gate block of the target file came with three planted patches of its
 own, run the same way: gate_not_strict (a gate figure may equal its row),

@@ -386,8 +386,13 @@ never excused, and the tool reads no pending list. A malformed entry stops the
 tool with exit code 2 and a message that names the entry.
 
 The crossings are printed with their own headroom table and every miss, as
-``crossing miss`` lines, and never stop the tool. Each is mended or listed in
-signoff/pending (user guide, page Crossings).
+``crossing miss`` lines, and a miss never stops the tool. Each is mended or
+listed in signoff/pending (user guide, page Crossings). A crossing run that
+cannot be judged is not a miss: where ngspice exits with an error, a figure
+is missing or unreadable, or the servo's residuals are out of range, the tool
+stops with exit code 1, names the run's folder in a ``stop`` line and on its
+error output, and writes no sizes. A void run at a corner stops it the same
+way.
 
 In the run of ``arnsize size targets/az1.yaml`` on 2026-12-23 (26 decks, 50 s
 on six workers and 228 CPU-seconds, with the junction areas in the cell

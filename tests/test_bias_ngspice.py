@@ -7,11 +7,13 @@ from pathlib import Path
 import pytest
 
 import built_az1
-from arnsize.az1 import check, predict, report
+from arnsize import sizes
+from arnsize.az1 import check, circuit, predict, report
 from arnsize.views import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "az1" / "az1.spice"
+THREE_STACK = ROOT / "tests" / "cases" / "bias" / "ncas_three.sizes.yaml"
 NODES = ("ibias", "pbias", "pcas", "ncas", "fn", "fp", "d1", "tail")
 # At tt, vcm 0.3 V the committed bias solve lands within 1.7 mV of ngspice on every node (d1 is the
 # worst). The ncas stack solved as one diode of the stack's whole length puts ncas 9.2 mV and fn and
@@ -33,12 +35,12 @@ def misses(predicted, simulated, tolerance=TOLERANCE_V):
     return found
 
 
-def test_bias_nodes_within_5_mv_of_ngspice_at_tt(tmp_path):
+def compare_at_tt(tmp_path, sized, netlist):
+    """Every bias node of a sizing's prediction against ngspice's operating point of a netlist at tt,
+    vcm 0.3 V: the nodes that miss."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; install it and run 'make netlists'")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run 'make netlists' before the tests")
-    goal, sized, _, tables = built_az1.load()
+    goal, _, _, tables = built_az1.load()
     supplies, _ = report.levels(goal.limits, goal.vcm_v)
 
     # predict the bias
@@ -46,22 +48,40 @@ def test_bias_nodes_within_5_mv_of_ngspice_at_tt(tmp_path):
     predicted = predict.predict(sized, tables["tt"], condition, goal.output_v, goal.load_pf * 1e-12).nodes
 
     # take ngspice's operating point from the check's deck
-    text, _ = check.gate_sources(NETLIST.read_text())
+    text, _ = check.gate_sources(netlist.read_text())
     level = check.Level("tt", "tt", 27.0, supplies["tt"], 0.3)
     print(f"running ngspice at {level.label} in {tmp_path}")
-    simulated = check.run(level, text, NETLIST, tmp_path / level.folder, benches.conditions_of(sized, goal),
+    simulated = check.run(level, text, netlist, tmp_path / level.folder, benches.conditions_of(sized, goal),
                           offset=False).nodes
 
     # compare node by node
     for node in NODES:
         print(f"{node:<6} predicted {predicted[node]:.4f} V, ngspice {simulated[node]:.4f} V, "
               f"difference {(predicted[node] - simulated[node]) * 1e3:+.2f} mV")
-    found = misses(predicted, simulated)
+    return level, misses(predicted, simulated)
+
+
+def test_bias_nodes_within_5_mv_of_ngspice_at_tt(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run 'make netlists' before the tests")
+    level, found = compare_at_tt(tmp_path, sizes.load(built_az1.COMMITTED), NETLIST)
     assert not found, (
         f"bias nodes more than {TOLERANCE_V * 1e3:g} mV from ngspice at {level.label}: "
         + ", ".join(f"{node} {value * 1e3:+.1f} mV" for node, value in found.items())
         + " (when the tolerance was set, the committed solve was within 1.7 mV and the ncas stack solved as "
           "one long diode was 9.2 mV low on ncas)")
+
+
+def test_three_finger_ncas_stack_within_5_mv_of_ngspice_at_tt(tmp_path):
+    # the cell netlist of the case's sizes, as the gate simulates it
+    sized = sizes.load(THREE_STACK)
+    assert sized.devices["ncas_bias"].series == 3
+    netlist = tmp_path / "az1.spice"
+    netlist.write_text(circuit.spice(sized))
+    level, found = compare_at_tt(tmp_path, sized, netlist)
+    assert not found, (
+        f"bias nodes of the three-finger ncas stack more than {TOLERANCE_V * 1e3:g} mV from ngspice at "
+        f"{level.label}: " + ", ".join(f"{node} {value * 1e3:+.1f} mV" for node, value in found.items()))
 
 
 # the comparison itself

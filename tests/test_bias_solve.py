@@ -171,3 +171,24 @@ def test_candidates_step_one_role_length_each(setting):
         assert changed == [role] and candidate.devices[role].length_um == length != sized.devices[role].length_um
         seen += 1
     assert seen >= predict.BENCHMARK_CANDIDATES
+
+
+def test_pbias_diode_carries_the_reference_current(setting):
+    """The pbias diode is one tail finger at the reference current: a tail finger read at the solved
+    pbias gate carries the reference current within one part per million at every condition."""
+    goal, sized, tables, conditions = setting
+    network = bias.Network(sized, conditions[0].vdd, conditions[0].vcm, goal.output_v)
+    diode = next(equation for equation in network.equations if equation.name == "pbias diode")
+    assert (diode.role, diode.base, diode.scale) == ("tail", "unit", 1)
+
+    # read the tail finger forward at each solved pbias gate
+    device = sized.devices["tail"]
+    solved = bias.solve(sized, [(tables[condition.corner], condition) for condition in conditions], goal.output_v)
+    for condition, found in zip(conditions, solved):
+        gate = found.nodes["vdd"] - found.nodes["pbias"]
+        unit = sized.reference_ua * 1e-6 * condition.reference
+        current = tables[condition.corner](device).value("id", device.length_um, gate, gate, 0.0)
+        print(f"{condition.corner} vcm {condition.vcm}: pbias {found.nodes['pbias']:.6f} V, tail finger "
+              f"{current * 1e6:.6f} uA against {unit * 1e6:g} uA")
+        assert found.unit == pytest.approx(unit, rel=1e-12)
+        assert current == pytest.approx(unit, rel=1e-6)

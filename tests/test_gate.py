@@ -295,17 +295,93 @@ def test_no_corner_run_stops():
     assert not gate.judge([], LIMITS, GATE).passed
 
 
-# crossings are listed, never stopping
+# crossings: a miss is listed, a run that cannot be judged stops
 
-def test_crossing_misses_are_listed_only():
-    runs = corner_runs()
-    level = check.Level("fs_hot_low", "fs", 125.0, 1.62, 0.3)
-    runs.append(parsed(set_line(LOG.read_text(), "probe_xmpb1_vds", "-0.1"), level, crossing=True))
-    runs.append(parsed("garbled\n", dataclasses.replace(level, vcm=1.0), crossing=True))
+STORED = ROOT / "tests" / "fixtures" / "gate"
+FS_HOT_LOW = check.Level("fs_hot_low", "fs", 125.0, 1.62, 0.3)
+# the crossing built with its name and process swapped, which no kit section matches
+SWAPPED = check.Level("fs", "fs_hot_low", 125.0, 1.62, 0.3)
+
+
+def stored(name, level, log=None, code=None):
+    """The outcome of a stored run folder, or of its log changed."""
+    folder = STORED / name
+    code = int((folder / "exit_code").read_text()) if code is None else code
+    log = (folder / "ngspice.log").read_text() if log is None else log
+    return gate.outcome(level, True, code, log, netlist(), sizes.load(COMMITTED), folder)
+
+
+def test_crossing_that_ran_and_missed_is_listed():
+    runs = corner_runs() + [stored("fs_hot_low_vcm0.3", FS_HOT_LOW)]
     verdict = judge(runs)
     assert verdict.passed
-    assert any("fs_hot_low vcm 0.30: headroom: input_pair (MPB1)" in line for line in verdict.crossing_misses)
-    assert any("fs_hot_low vcm 1.00: void run" in line for line in verdict.crossing_misses)
+    assert any("fs_hot_low vcm 0.30: headroom: input_pair (MP" in line for line in verdict.crossing_misses)
+    assert "fs_hot_low vcm 0.30: gate dc_gain 60.15 dB, limit >= 88" in verdict.crossing_misses
+    assert "fs_hot_low vcm 0.30: binding row dc_gain missed: 60.15 dB" in verdict.crossing_misses
+
+
+def test_void_crossing_run_stops_naming_its_folder():
+    runs = corner_runs() + [stored("swapped_vcm0.3", SWAPPED)]
+    verdict = judge(runs)
+    folder = STORED / "swapped_vcm0.3"
+    assert not verdict.passed and not verdict.crossing_misses
+    assert verdict.stops == [f"fs vcm 0.30: void crossing run in {folder}: fs vcm 0.30: ngspice exited 1; "
+                             f"see {folder / 'ngspice.log'}"]
+    assert gate.text(runs, verdict, GATE).splitlines()[-2] == "gate: STOPPED, 1 reason"
+
+
+def cut_at_residuals(log, residual_out_mv):
+    """The stored log as the servo check leaves it when the output's residual is out of range."""
+    end = log.index("\n", log.index("residual_out_mv = ")) + 1
+    head = re.sub(r"^residual_out_mv = .*$", f"residual_out_mv = {residual_out_mv}", log[:end], flags=re.M)
+    return head + "Error: servo residual out of range so the run is void\n"
+
+
+@pytest.mark.parametrize("change, reason", [
+    ("no dc_gain_db", "ngspice printed no dc_gain_db"),
+    ("no white_nv", "ngspice printed no white_nv"),
+    ("residual", "ngspice exited 1; see"),
+    ("residual, exit 0", "ngspice reported 'Error: servo residual out of range so the run is void'"),
+    ("garbled", "ngspice printed no supply_current_ua"),
+    ("unparsed", "ngspice printed no white_nv"),
+])
+def test_crossing_run_that_cannot_be_judged_stops(change, reason):
+    log = (STORED / "fs_hot_low_vcm0.3" / "ngspice.log").read_text()
+    code = 0
+    if change.startswith("no "):
+        log = "\n".join(line for line in log.splitlines() if not line.startswith(change[3:]))
+    elif change.startswith("residual"):
+        log, code = cut_at_residuals(log, "5.000000e+00"), 0 if "exit 0" in change else 1
+    elif change == "garbled":
+        log = "garbled\n"
+    else:
+        log = log.replace("white_nv = 5.870772e+01", "white_nv = 5.87x")
+    runs = corner_runs() + [stored("fs_hot_low_vcm0.3", FS_HOT_LOW, log, code)]
+    verdict = judge(runs)
+    assert not verdict.passed
+    assert any(line.startswith(f"fs_hot_low vcm 0.30: void crossing run in {STORED / 'fs_hot_low_vcm0.3'}: ")
+               and reason in line for line in verdict.stops)
+
+
+@pytest.mark.parametrize("name, code", [("fs_hot_low_vcm0.3", 0), ("swapped_vcm0.3", 1)])
+def test_size_stops_on_a_void_crossing_and_names_its_folder(monkeypatch, capsys, tmp_path, name, code):
+    tables = ROOT / "build" / "tables"
+    if not tables.exists():
+        pytest.fail(f"{tables} is missing; run 'make tables' before the tests")
+    runs = corner_runs() + [stored(name, FS_HOT_LOW if code == 0 else SWAPPED)]
+    monkeypatch.setattr(gate, "run", lambda *args, **kwargs: runs)
+    monkeypatch.chdir(ROOT)
+    result = cli.main(["size", "targets/az1.yaml", "--out", str(tmp_path / "out"), "--folder", str(tmp_path / "runs"),
+                       "--tables", str(tables)])
+    out, err = capsys.readouterr()
+    print(out[-1500:], err)
+    assert result == code
+    assert (tmp_path / "out" / "az1.sizes.yaml").exists() is (code == 0)
+    if code:
+        assert f"arnsize size: fs vcm 0.30: void crossing run in {STORED / name}: " in err
+        assert "no sizes were written" in err
+    else:
+        assert "crossing miss: fs_hot_low vcm 0.30: gate dc_gain 60.15 dB, limit >= 88" in out
 
 
 # levels and decks
@@ -321,6 +397,18 @@ def test_levels_are_corners_and_crossings_at_both_inputs(monkeypatch):
                                                                 for vcm in (0.3, 1.0)]
     assert len(found) == 2 * (3 + len(loaded.crossings))
     assert {level.reference for level, _ in found} == {0.8, 1.0, 1.2}
+
+
+def test_crossing_level_carries_its_own_name_and_process(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    loaded = target.load("targets/az1.yaml")
+    found = [level for level, crossing in gate.levels(loaded) if crossing]
+    wanted = [(item.name, item.process, item.temp, item.vdd, vcm, item.reference)
+              for item in loaded.crossings for vcm in loaded.vcm_v]
+    print(found[:2])
+    assert [(level.corner, level.process, level.temp, level.vdd, level.vcm, level.reference)
+            for level in found] == wanted
+    assert ("fs_hot_low", "fs", 125.0, 1.62, 0.3, 1.0) in wanted
 
 
 @pytest.mark.parametrize("reference, line", [(1.2, "iref vdd ibias 0.48u"), (0.8, "iref vdd ibias 0.32u"),

@@ -36,6 +36,8 @@ ROW_ENDS = [(cell, row, end) for cell in DUMMY_CELLS for row in range(1, len(DRA
             for end in ("left", "right")]
 # Magic writes each instance name as GDS property 61.
 INSTANCE_NAME = 61
+# label layers of the conductors that carry the cell's port names
+LABELS = {(68, 5): "met1", (69, 5): "met2"}
 GRID = 0.005
 
 
@@ -69,6 +71,22 @@ def load(gds, cell=CELL):
     layout = db.Layout()
     layout.read(str(gds))
     return layout, layout.cell(cell)
+
+
+def label_names(layout, top, l2n, layers):
+    """The label names on each extracted net, by cluster id."""
+    names = {}
+    for (layer, datatype), conductor in LABELS.items():
+        index = layout.find_layer(layer, datatype)
+        assert index is not None, f"no label layer {layer}/{datatype} in {top.name}"
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                net = l2n.probe_net(layers[conductor], shapes.trans() * shapes.shape().text_pos)
+                assert net is not None, f"label {shapes.shape().text_string} lies on no {conductor} shape"
+                names.setdefault(net.cluster_id, set()).add(shapes.shape().text_string)
+            shapes.next()
+    return names
 
 
 def ring_boxes(layout, top):
@@ -208,6 +226,24 @@ def test_built_pair_passes(capsys, good):
     assert status == 0
     assert lines[-1] == f"layout-check: PASS {CELL} (2 rows, 36 fingers, ring closed)"
     assert findings(lines) == []
+
+
+def test_built_pair_ties_its_well_to_tail_and_the_substrate_to_vss(good):
+    layout, top = load(good)
+    found = layout_check.Cell(layout, top)
+    l2n, layers = layout_check.extract_nets(found.name, found.dbu, found.regions)
+    well_nets, substrate = found.bodies(l2n, layers, False)
+    names = label_names(layout, top, l2n, layers)
+
+    # name each body net by its labels, an unlabelled net by its cluster id
+    def named(nets):
+        return sorted(name for net in nets for name in names.get(net, {f"unlabelled net {net}"}))
+
+    wells = [named(nets) for nets in well_nets]
+    print(f"n-well tied to {wells}, substrate to {named(substrate)}")
+    assert wells == [["tail"]]
+    assert named(substrate) == ["vss"]
+    assert found.findings == []
 
 
 @pytest.mark.parametrize("cell, status, verdict", [(CELL, 0, "PASS"), (NO_RULE_CELL, 2, "FAIL")])
@@ -452,6 +488,25 @@ def test_cell_without_body_taps_fails(capsys, built, tmp_path, cell, start):
     assert status == 1
     assert len(findings(lines)) == 1
     assert findings(lines)[0].startswith(start) and findings(lines)[0].endswith(" float")
+
+
+def test_cell_with_an_n_tap_but_no_p_tap_fails(capsys, built, tmp_path):
+    # the cascodes' n-well keeps its n-taps, so only p-taps may tie the nfets' bodies to the substrate
+    cell = "az1_cascodes"
+    layout, top = load(built(cell), cell)
+    tap, nwell = layout.layer(65, 44), layout.layer(64, 20)
+    wells = db.Region(top.begin_shapes_rec(nwell))
+    removed = [shape for shape in top.shapes(tap).each() if (db.Region(shape.polygon) & wells).is_empty()]
+    assert removed and len(removed) < top.shapes(tap).size()
+    for shape in removed:
+        top.shapes(tap).erase(shape)
+    print(f"removed {len(removed)} p-tap shapes of {cell}, kept {top.shapes(tap).size()} n-tap shapes")
+    gds = tmp_path / f"{cell}_no_ptap.gds"
+    layout.write(str(gds))
+
+    status, lines = run_check(capsys, gds, cell)
+    assert status == 1
+    assert any(line.startswith(f"no p-tap (tap and psdm outside n-well) in {cell}") for line in findings(lines))
 
 
 def test_cell_without_rule_fails(capsys, built):

@@ -274,7 +274,10 @@ def assert_same_matrices(network, reference):
 
 def assert_same_figures(network, reference, output="out", low_hz=0.1):
     found = linear.loop_figures(network, output, low_hz=low_hz)
-    wanted = reference.loop_figures(output, low_hz=low_hz)
+    return assert_figures_match(found, reference.loop_figures(output, low_hz=low_hz))
+
+
+def assert_figures_match(found, wanted):
     print(f"product {found}\nreference {wanted}")
     assert found.dc_gain == pytest.approx(wanted.dc_gain, rel=1e-9)
     if math.isnan(wanted.ugb_hz):
@@ -481,6 +484,26 @@ def test_transconductance_that_is_not_finite_fails():
         network.transconductance("out", "vss", "inp", "vss", math.inf)
 
 
+def test_node_rows_that_are_not_finite_fail_and_finite_ones_are_returned():
+    # every stamp finite, but a subnormal conductance, so that the solve overflows
+    network = linear.Circuit(HELD)
+    network.admittance("out", "vss", conductance=1e-310)
+    with pytest.raises(linear.SolveError) as refused:
+        network.transimpedances([1.0], "out")
+    assert str(refused.value) == "the node equations gave values that are not finite"
+
+    # out draws gm v(mid): a unit current into out gives 1 / (g + sC) there, into mid -gm / (g_mid (g + sC))
+    network = linear.Circuit(HELD)
+    network.admittance("mid", "vss", conductance=1e-4)
+    network.admittance("out", "vss", conductance=1e-6, capacitance=1e-12)
+    network.transconductance("out", "vss", "mid", "vss", 1e-3)
+    frequencies = np.array([1.0, 1e3, 1e6])
+    rows = network.transimpedances(frequencies, "out")
+    at_out = 1 / (1e-6 + 2j * np.pi * frequencies * 1e-12)
+    np.testing.assert_allclose(rows["out"], at_out, rtol=1e-12)
+    np.testing.assert_allclose(rows["mid"], -1e-3 / 1e-4 * at_out, rtol=1e-12)
+
+
 @pytest.mark.parametrize("density", [lambda frequency: 1e-24, lambda frequency: np.ones(frequency.size + 1),
                                      lambda frequency: np.ones((frequency.size, 1))],
                          ids=["scalar", "one too many", "column"])
@@ -595,10 +618,16 @@ def test_poles_and_zeros_of_a_prediction_are_found_once_when_read():
 
 # AZ1 on the built tables
 
-def test_az1_circuits_match_the_reference():
+AZ1_HELD = {"vdd": 0.0, "vss": 0.0, "inp": 1.0, "inn": 0.0}
+
+
+@pytest.fixture(scope="module")
+def az1_builds():
+    """AZ1's linear circuit at each corner and input level of its target, as (level, build) with build
+    making the circuit, the product's or the reference's, by the same calls."""
     goal, sized, _, tables = built_az1.load()
     supplies, wanted = report.levels(goal.limits, goal.vcm_v)
-    held = {"vdd": 0.0, "vss": 0.0, "inp": 1.0, "inn": 0.0}
+    builds = []
     for corner, vcm in wanted:
         if vcm not in goal.vcm_v:
             continue
@@ -606,14 +635,20 @@ def test_az1_circuits_match_the_reference():
         nodes, *_ = predict.solve(sized, tables[corner], condition, goal.output_v)
         points = predict.group_points(sized, tables[corner], nodes)
 
-        def build(network):
+        def build(network, points=points):
             for name, group, _, drain, gate, source, bulk, point in points:
                 network.transistor(name, group, drain, gate, source, bulk, point.gm, point.gds, point.gmb,
                                    point.capacitance, noise=point.drain_noise)
             network.admittance("out", "vss", capacitance=goal.load_pf * 1e-12)
 
-        network, reference = both(held, build)
-        print(f"{corner} at {vcm:g} V")
+        builds.append((f"{corner} at {vcm:g} V", build))
+    return builds
+
+
+def test_az1_circuits_match_the_reference(az1_builds):
+    for level, build in az1_builds:
+        network, reference = both(AZ1_HELD, build)
+        print(level)
         assert_same_matrices(network, reference)
         found = assert_same_figures(network, reference, low_hz=AC_START_HZ)
         assert math.isfinite(found.ugb_hz)
@@ -740,3 +775,54 @@ def test_rows_that_disagree_with_direct_solves_are_replaced(monkeypatch):
     for network, alone in zip(copies, scaled_copies(random_circuit, (1.0, 1.3))):
         np.testing.assert_allclose(network.transfer(frequencies, "out"), alone.transfer(frequencies, "out"),
                                    rtol=1e-12)
+
+
+def test_az1_circuits_together_keep_their_own_sweep_and_rows(az1_builds, monkeypatch):
+    """AZ1's six circuits swept and solved together, as the prediction does: the eigenvalue sweep and rows
+    pass their checks and are kept, so that direct solves are made at the check points alone, and the
+    figures and the noise from them are the reference's."""
+    pairs = [both(AZ1_HELD, build) for _, build in az1_builds]
+    circuits = [network for network, _ in pairs]
+    assert len(circuits) == 6
+    frequencies = predict.NOISE_FREQUENCIES
+    made = {"eigen sweep": [], "sweep": [], "schur sweep": [], "checks": [], "eigen rows": [], "direct rows": []}
+
+    def recorded(name, function, keep):
+        def wrapper(*arguments):
+            found = function(*arguments)
+            made[name].append(keep(arguments, found))
+            return found
+        return wrapper
+
+    def result(arguments, found):
+        return None if found is None else found.copy()
+
+    monkeypatch.setattr(linear, "_sweep_eigen", recorded("eigen sweep", linear._sweep_eigen, result))
+    monkeypatch.setattr(linear, "_sweep_many", recorded("sweep", linear._sweep_many, result))
+    monkeypatch.setattr(linear, "_sweep_schur", recorded("schur sweep", linear._sweep_schur, result))
+    monkeypatch.setattr(linear, "_at_many", recorded("checks", linear._at_many, lambda arguments, _: arguments[1]))
+    monkeypatch.setattr(linear, "_rows_eigen", recorded("eigen rows", linear._rows_eigen, result))
+    monkeypatch.setattr(linear, "_rows_direct", recorded("direct rows", linear._rows_direct,
+                                                         lambda arguments, _: arguments[1]))
+    figures = linear.loop_figures_many(circuits, "out", low_hz=AC_START_HZ)
+    linear.solve_rows_many(circuits, frequencies, "out")
+    noise = [network.output_noise(frequencies, "out") for network in circuits]
+    print({name: len(calls) for name, calls in made.items()})
+
+    # the sweep: the eigenvalues' own, checked by direct solves at every SWEEP_CHECK-th grid frequency
+    grid = np.logspace(math.log10(AC_START_HZ), 9, 401)
+    assert made["schur sweep"] == [] and len(made["sweep"]) == len(made["eigen sweep"]) == 1
+    assert np.array_equal(made["sweep"][0], made["eigen sweep"][0])
+    np.testing.assert_array_equal(made["checks"][0], np.tile(grid[::linear.SWEEP_CHECK], 6))
+    assert all(np.size(checked) <= 6 for checked in made["checks"][1:])
+
+    # the rows: the eigenvalues' own, checked by one direct solve at the first, middle and last frequency
+    assert len(made["eigen rows"]) == 1 and np.all(np.isfinite(made["eigen rows"][0]))
+    assert len(made["direct rows"]) == 1
+    np.testing.assert_array_equal(made["direct rows"][0], frequencies[[0, frequencies.size // 2, -1]])
+    for network, kept in zip(circuits, made["eigen rows"][0]):
+        assert np.array_equal(network._last_rows[1], kept)
+
+    for (_, reference), found, level_noise in zip(pairs, figures, noise):
+        assert_figures_match(found, reference.loop_figures("out", low_hz=AC_START_HZ))
+        assert_same_noise(level_noise, reference.output_noise(frequencies, "out"))

@@ -52,6 +52,28 @@ def test_basis_values_and_slopes_match_fitpack_inside_and_clamped_outside():
     assert np.allclose(drain_basis.sum(axis=1), 1.0) and np.allclose(drain_slopes.sum(axis=1), 0.0)
 
 
+# uniform knots a unit apart, so at the middle of an interval the four cubic B-splines read
+# 1/48, 23/48, 23/48 and 1/48 with slopes -1/8, -5/8, 5/8 and 1/8
+UNIFORM = np.arange(-3.0, 8.0)
+MIDDLE = 2.5
+VALUES = np.array([1, 23, 23, 1]) / 48
+SLOPES = np.array([-1, -5, 5, 1]) / 8
+
+
+@pytest.mark.parametrize("points", [MIDDLE, [MIDDLE, MIDDLE, MIDDLE], [[MIDDLE] * 3, [MIDDLE] * 3]],
+                         ids=["scalar", "row", "grid"])
+def test_basis_at_the_middle_of_uniform_knots_against_the_formula(points):
+    first, values, slopes = spline.basis(UNIFORM, points)
+    shape = np.shape(points)
+    print(f"points of shape {shape}: first {np.ravel(first)[0]}, second spline {np.ravel(values[..., 1])[0]:.6f}, "
+          f"its slope {np.ravel(slopes[..., 1])[0]:.6f}")
+    assert np.shape(first) == shape and values.shape == slopes.shape == shape + (4,)
+    assert np.all(first == 2)
+    assert np.allclose(values, np.broadcast_to(VALUES, shape + (4,)), rtol=0, atol=1e-15)
+    assert np.allclose(slopes, np.broadcast_to(SLOPES, shape + (4,)), rtol=0, atol=1e-15)
+    assert values[..., 1] == pytest.approx(23 / 48) and slopes[..., 1] == pytest.approx(-5 / 8)
+
+
 def test_too_short_grid_fails():
     with pytest.raises(ValueError, match="at least 4 grid points"):
         spline.knots([0.1, 0.2, 0.3])

@@ -370,6 +370,20 @@ def test_missing_table_fails(capsys, tmp_path):
     assert code != 0 and "no such table" in err
 
 
+def test_missing_table_error_names_its_file(folder):
+    missing = folder / "tt" / "nfet_01v8_w4.npz"
+    with pytest.raises(TableError) as refused:
+        Table(missing, TT)
+    assert str(refused.value) == f"{missing}: no such table; run 'arnsize tables' first"
+
+    # a table whose file goes after it was opened, read again for its arrays
+    table = Table(folder / "tt" / "pfet_01v8_w4.npz", TT)
+    table.path.unlink()
+    with pytest.raises(TableError) as refused:
+        table.arrays
+    assert str(refused.value) == f"{table.path}: no such table; run 'arnsize tables' first"
+
+
 def garble_table(path, case):
     if case == "random bytes":
         path.parent.mkdir(parents=True)
@@ -411,6 +425,21 @@ def test_garbled_table_fails(capsys, tmp_path, case, message):
         Table(path, TT)
     code, _, err = run_lookup(capsys, tmp_path)
     assert code != 0 and message in err
+
+
+@pytest.mark.parametrize("name", ("header",) + DC_ARRAYS + NOISE_ARRAYS)
+def test_table_lacking_one_array_is_refused_naming_it(tmp_path, name):
+    path = tmp_path / "tt" / "pfet_01v8_w4.npz"
+    if name == "header":
+        found = synthetic.arrays(synthetic.header())
+        path.parent.mkdir(parents=True)
+        np.savez_compressed(path, **found)
+    else:
+        synthetic.write(path, drop=(name,))
+    # any exception, so that a table read past the check fails on the message and not on its type
+    with pytest.raises(Exception) as refused:
+        Table(path, TT)
+    assert (refused.type, str(refused.value)) == (TableError, f"{path}: garbled table, missing {name}")
 
 
 @pytest.mark.parametrize("corner, process, temp", [("ss_hot", "ss", 125.0), ("tt_125c", "tt", 125.0),

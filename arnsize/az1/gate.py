@@ -94,6 +94,7 @@ class Outcome:
     points: dict = field(default_factory=dict)
     headroom: dict = field(default_factory=dict)
     void: str = None
+    folder: Path = None
 
 
 def levels(target):
@@ -114,7 +115,7 @@ def levels(target):
 def outcome(level, crossing, code, log, text, sizes, folder):
     """Figures and headroom of one run. A void run keeps the operating point it printed, and a run
     that printed too little is void with its reason."""
-    result = Outcome(level, crossing)
+    result = Outcome(level, crossing, folder=Path(folder))
     found = check.parse(log)
     names = check.instance_names(text)
     try:
@@ -198,7 +199,7 @@ def judge(outcomes, limits, rules, records=()):
     for item in corners:
         where = f"{item.level.label}"
         if item.void:
-            verdict.stops.append(f"{where}: void run: {item.void}")
+            verdict.stops.append(f"{where}: void run in {item.folder}: {item.void}")
         verdict.stops += [f"{where}: headroom: {entry.text(least)}" for entry in item.headroom.values()
                           if entry.missed(least)]
     void = any(item.void for item in corners)
@@ -250,14 +251,14 @@ def judge(outcomes, limits, rules, records=()):
             verdict.excused.append(f"{where}, no worse than the recorded best {record.best:g} {figure.unit} "
                                    f"({record.record})")
 
-    # crossings: listed, never stopping
+    # crossings: a run that could not be judged stops, a miss is listed
     binding = binding_rows(limits)
     for item in outcomes:
         if not item.crossing:
             continue
         where = f"{item.level.label}{reference_label(item.level)}"
         if item.void:
-            verdict.crossing_misses.append(f"{where}: void run: {item.void}")
+            verdict.stops.append(f"{where}: void crossing run in {item.folder}: {item.void}")
         verdict.crossing_misses += [f"{where}: headroom: {entry.text(least)}" for entry in item.headroom.values()
                                     if entry.missed(least)]
         for figure in rules.figures:
@@ -333,8 +334,7 @@ def text(outcomes, verdict, rules, predictions=None):
     out += [f"out of reach: {line}" for line in verdict.excused]
     out += [f"crossing miss: {line}" for line in verdict.crossing_misses]
     if verdict.stops:
-        out.append(f"gate: STOPPED, {len(verdict.stops)} reason{'s' if len(verdict.stops) > 1 else ''} "
-                   f"at the corners")
+        out.append(f"gate: STOPPED, {len(verdict.stops)} reason{'s' if len(verdict.stops) > 1 else ''}")
     elif verdict.excused:
         out.append("gate: PASSED with one figure out of reach")
     else:

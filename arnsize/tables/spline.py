@@ -33,7 +33,8 @@ def coefficients(values, rows, columns):
 
 def basis(knot, points):
     """Index of the first of the four cubic B-splines that are nonzero at each point, their values and their
-    derivatives; points outside the knots are read at the nearest end, as FITPACK reads them."""
+    derivatives along a last axis of four; points of any shape, and outside the knots read at the nearest end,
+    as FITPACK reads them."""
     points = np.clip(np.asarray(points, dtype=float), knot[DEGREE], knot[-DEGREE - 1])
     interval = np.clip(np.searchsorted(knot, points, side="right") - 1, DEGREE, knot.size - DEGREE - 2)
 

@@ -23,7 +23,7 @@ The build needs the SKY130 kit under `$PDK_ROOT` (sky130A), NumPy, SciPy and Mat
 
 ## AZ1
 
-`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role, the poles and zeros below ten times the UGB and the miss list, then the time to open the tables and the median CPU time of one candidate predicted at the three corners and both input levels, over at least 50 candidates (20 ms is the budget; the page Sizing AZ1 gives the figures). The bias is one Newton solve of the whole network over the tables' splines. The small-signal figures come from one linear circuit of the whole OTA, each finger group with gm, gds, gmb, its whole capacitance matrix and its gate overlaps from the tables at its own bias, solved over frequency. It then simulates the sized schematic in ngspice at the three corners and at every crossing of the target, at vcm 0.3 and 1.0 V, prints the headroom of every device role and the gate figures, and writes the sizes only when the gate before layout is passed at the three corners: every saturated device the gate's headroom above its saturation voltage, every degeneration device in triode, the gate's DC gain, UGB, white noise and offset sigma, and every binding row met. The gate's figures and headroom come from the `gate` block of the target file, never from the tool, and each must be strictly tighter than the binding rows it stands for, or the tool stops with exit code 2. targets/az1.yaml asks 50 mV of headroom, at least 88 dB and 2.4 MHz, and at most 45 nV/rtHz and 1.0 mV of offset sigma, and the report prints the gate that it read. Otherwise it stops with exit code 1. The crossings are printed and listed, never stopping it. The user guide's page Sizing AZ1 describes the circuit, the target file, the prediction and the gate, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`, and the page Crossings gives the runs at the crossings.
+`arnsize size targets/az1.yaml` sizes the PMOS-input folded cascode with its low-voltage cascode mirror load and its bias branches, all run from one reference current, and prints every specification row at each corner and input level with its predicted value and margin, the headroom of each device role, the poles and zeros below ten times the UGB and the miss list, then the time to open the tables and the median CPU time of one candidate predicted at the three corners and both input levels, over at least 50 candidates (20 ms is the budget; the page Sizing AZ1 gives the figures). The bias is one Newton solve of the whole network over the tables' splines. The small-signal figures come from one linear circuit of the whole OTA, each finger group with gm, gds, gmb, its whole capacitance matrix and its gate overlaps from the tables at its own bias, solved over frequency. It then simulates the sized schematic in ngspice at the three corners and at every crossing of the target, at vcm 0.3 and 1.0 V, prints the headroom of every device role and the gate figures, and writes the sizes only when the gate before layout is passed at the three corners: every saturated device the gate's headroom above its saturation voltage, every degeneration device in triode, the gate's DC gain, UGB, white noise and offset sigma, and every binding row met. Otherwise it stops with exit code 1. The gate's figures and headroom come from the `gate` block of the target file, never from the tool, and each must be strictly tighter than the binding rows it stands for, or the tool stops with exit code 2. targets/az1.yaml asks 50 mV of headroom, at least 88 dB and 2.4 MHz, and at most 45 nV/rtHz and 1.0 mV of offset sigma, and the report prints the gate that it read. A crossing's misses are printed and listed and never stop the tool, but a crossing run that cannot be judged (ngspice fails, a figure is missing or unreadable, or the servo's residuals are out of range) stops it with exit code 1 and names the run's folder, as a void run at a corner does. The user guide's page Sizing AZ1 describes the circuit, the target file, the prediction and the gate, with the schematic's figures from `signoff sim signoff/az1.toml BENCH --schematic`, and the page Crossings gives the runs at the crossings.
 
 `arnsize check design/az1/az1.sizes.yaml` holds the prediction to ngspice with one deck for each corner and input level: gm of every device, output resistance, UGB and white noise within 15 percent, the phase margin within 5 degrees of the ac analysis, the folding node within 15 mV, the offset sum within 15 percent of a second simulation from 1 mV gate sources, and the predicted miss list equal to the simulated one. `--signoff-sim` adds the logs of `signoff sim`, whose missed rows must match too. It ends with `arnsize check: PASS` or `FAIL`.
 
