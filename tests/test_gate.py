@@ -307,7 +307,7 @@ def stored(name, level, log=None, code=None):
     """The outcome of a stored run folder, or of its log changed."""
     folder = STORED / name
     code = int((folder / "exit_code").read_text()) if code is None else code
-    log = (folder / "ngspice.log").read_text() if log is None else log
+    log = (folder / "ngspice.txt").read_text() if log is None else log
     return gate.outcome(level, True, code, log, netlist(), sizes.load(COMMITTED), folder)
 
 
@@ -346,7 +346,7 @@ def cut_at_residuals(log, residual_out_mv):
     ("unparsed", "ngspice printed no white_nv"),
 ])
 def test_crossing_run_that_cannot_be_judged_stops(change, reason):
-    log = (STORED / "fs_hot_low_vcm0.3" / "ngspice.log").read_text()
+    log = (STORED / "fs_hot_low_vcm0.3" / "ngspice.txt").read_text()
     code = 0
     if change.startswith("no "):
         log = "\n".join(line for line in log.splitlines() if not line.startswith(change[3:]))
