@@ -1,12 +1,14 @@
 Crossings
 =========
 
-The specification judges AZ1 at three corners. The crossings are the further
-combinations of process, supply, temperature and reference current that the
-specification's ranges allow. AZ1 is simulated at each of them once, outside
-sign-off, and a crossing that misses a row is mended or listed in
-signoff/pending with its figure. The crossings come from the ``crossings``
-list of targets/az1.yaml.
+The specification judges AZ1 at three corners. The crossings in the table
+below are the further combinations of process, supply, temperature and
+reference current that were run; they are not every combination that the
+specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow. AZ1 is simulated
+at each of them once, outside sign-off, and a crossing that misses a row is
+mended or listed in signoff/pending. The crossings come from the
+``crossings`` list of targets/az1.yaml, whose hot and cold crossings all sit
+at 1.62 V and none of which uses typical transistors.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +48,13 @@ list of targets/az1.yaml.
      - 1.62 V
      - 125 C, -40 C
      - 0.4 uA
+
+AZ1 also misses the integrator ripple row at ff and 125 C with vcm 0.3 V at
+1.8 and 1.98 V, and at tt, 1.62 V and -40 C with vcm 1.0 V, where the tail
+leaves saturation; at fs and 125 C the misses of fs_hot_low hold at 1.8 and
+1.98 V too. None of these combinations is in the crossing list, so
+``arnsize size`` does not run them and this project has no figure of its own
+for them; signoff/pending lists each as failing.
 
 AZ1 has no resistor or capacitor of the kit, so the passives setting of a
 crossing does not change it.

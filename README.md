@@ -56,7 +56,7 @@ Two runs are kept outside CI, each a script that exits non-zero on a run it cann
 | View | State |
 | --- | --- |
 | Sizes, schematic, symbol, testbenches | generated, held to a fresh build by sign-off |
-| Schematic simulation | every binding row and the gate before layout met at three corners; misses at four crossings listed in signoff/pending |
+| Schematic simulation | every binding row and the gate before layout met at three corners; misses at the crossings that signoff/pending lists |
 | Prediction check | gm, output resistance, UGB and white noise within 15 percent of ngspice, phase margin within 5 degrees, folding node within 15 mV, offset sum within 15 percent, miss lists equal |
 | Device cells | six cells drawn from the sizes, each passing drc, lvs, pex and lef in sign-off on its own |
 | Top cell, extraction of the whole OTA | not started; no row is judged after extraction |
